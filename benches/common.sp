@@ -1,0 +1,39 @@
+* unawideband bench parts
+
+* 100 ohm differential source from the voltage on drive
+* cm = 0: two 50 ohm legs to gnd (common mode sees 25 ohm)
+* cm = 1: balun with its centre tap grounded (common mode shorted)
+* cm = 2: floating 100 ohm source (common mode open)
+* A noise run must hold rleg_p and rleg_n at T0 = 290 K with dtemp.
+.subckt bench_source drive p n gnd cm=0
+.if (cm == 0)
+ep emf_p gnd drive gnd 0.5
+en emf_n gnd drive gnd -0.5
+rleg_p emf_p p 50
+rleg_n emf_n n 50
+.elseif (cm == 1)
+rsource drive primary 100
+ep sense_p gnd primary gnd 0.5
+en sense_n gnd primary gnd -0.5
+vsense_p sense_p p 0
+vsense_n sense_n n 0
+* return the secondary currents to the primary, as an ideal transformer does
+fp primary gnd vsense_p 0.5
+fn primary gnd vsense_n -0.5
+.else
+ed emf_p n drive gnd 1
+rsource emf_p p 100
+.endif
+.ends bench_source
+
+* trim code on the TRIM pins, driven through 1 kohm
+.subckt bench_trim trim3 trim2 trim1 trim0 code=8 level=1.2
+vbit3 bit3 0 {level*floor(code/8)}
+vbit2 bit2 0 {level*(floor(code/4) - 2*floor(code/8))}
+vbit1 bit1 0 {level*(floor(code/2) - 2*floor(code/4))}
+vbit0 bit0 0 {level*(code - 2*floor(code/2))}
+rdrive3 bit3 trim3 1k
+rdrive2 bit2 trim2 1k
+rdrive1 bit1 trim1 1k
+rdrive0 bit0 trim0 1k
+.ends bench_trim

@@ -1,0 +1,49 @@
+* unawideband lumped coils
+* Every winding carries its loss as a series resistance of wL/Q at 6.5 GHz
+* with Q = 10, so the loss term is l * 4.0841e9 ohm/H.
+
+* single coil
+.subckt lna_coil a b l=1n
+lcoil a mid {l}
+rloss mid b {l*4.0841e9}
+.ends lna_coil
+
+* input transformer, n:1, one half
+* The secondary is wound so that a rise at the gate end of the primary
+* pulls the source end of the secondary down.
+.subckt lna_input_transformer gate cm source gnd lp=3.5n n=1.75
+lpri gate p_mid {lp}
+rpri p_mid cm {lp*4.0841e9}
+lsec gnd s_mid {lp/(n*n)}
+rsec s_mid source {lp/(n*n)*4.0841e9}
+kin lpri lsec 0.7
+.ends lna_input_transformer
+
+* output balun, centre-tapped primary, 1:1
+.subckt lna_balun dp dn ct out ref lhalf=2n lsec=6.8n
+* lsec equals the whole primary, 2 lhalf (1 + 0.7), for a 1:1 ratio
+lpri_p dp p_mid {lhalf}
+rpri_p p_mid ct {lhalf*4.0841e9}
+lpri_n ct n_mid {lhalf}
+rpri_n n_mid dn {lhalf*4.0841e9}
+lsec out s_mid {lsec}
+rsec s_mid ref {lsec*4.0841e9}
+kpp lpri_p lpri_n 0.7
+kps_p lpri_p lsec 0.7
+kps_n lpri_n lsec 0.7
+.ends lna_balun
+
+* every coil of the amplifier
+.subckt lna_coils ap an sp sn vb1 rp rn yp yn dp dn out ref vdd vss
+
+* input transformers
+xin_p ap vb1 sp vss lna_input_transformer lp=3.5n n=1.75
+xin_n an vb1 sn vss lna_input_transformer lp=3.5n n=1.75
+
+* stage 1 load inductors
+xlk_p rp yp lna_coil l=6.5n
+xlk_n rn yn lna_coil l=6.5n
+
+* output balun
+xbalun dp dn vdd out ref lna_balun lhalf=2n lsec=6.8n
+.ends lna_coils

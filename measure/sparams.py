@@ -1,0 +1,59 @@
+"""S-parameter figures: gain, input match, stability and headroom."""
+
+import os
+
+import numpy as np
+
+from measure import rf
+from measure.results import MeasurementError, main_guard, read_table, report
+
+S_NAMES = [f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3)]
+STABILITY_BAND = (1.0e9, 20.0e9)
+
+
+def sparameter_figures(path):
+    """Figures of a three-port run: ports RFIN_P, RFIN_N and RFOUT."""
+    freq, vectors = read_table(path, S_NAMES)
+    mixed = rf.mixed_mode(rf.three_port(freq, vectors))
+    two_port = rf.differential_two_port(mixed)
+    s21_db = rf.db20(two_port[:, 1, 0])
+    sdd11_db = rf.db20(two_port[:, 0, 0])
+    k, b1f = rf.rollett(two_port)
+    return {
+        "s21_min_db": rf.worst(freq, s21_db, pick="min"),
+        "s21_6g5_db": rf.at_frequency(freq, s21_db, 6.5e9),
+        "sdd11_max_db": rf.worst(freq, sdd11_db, pick="max"),
+        "k_min": rf.worst(freq, k, STABILITY_BAND, pick="min"),
+        "b1f_min": rf.worst(freq, b1f, STABILITY_BAND, pick="min"),
+    }
+
+
+def headroom_figure(path):
+    """Least VDS - VDSAT, in mV, over the devices written as vds_NAME and vdsat_NAME."""
+    _, vectors = read_table(path)
+    devices = sorted(name[len("vds_"):] for name in vectors if name.startswith("vds_"))
+    if not devices:
+        raise MeasurementError(f"{path}: no device voltages")
+    missing = [device for device in devices if f"vdsat_{device}" not in vectors]
+    if missing:
+        raise MeasurementError(f"{path}: no saturation voltage for {', '.join(missing)}")
+    margins = {}
+    for device in devices:
+        vds = np.abs(vectors[f"vds_{device}"][0])
+        vdsat = np.abs(vectors[f"vdsat_{device}"][0])
+        margins[device] = 1e3 * (vds - vdsat)
+    least = min(margins, key=margins.get)
+    return margins[least], least
+
+
+def measure(folder):
+    figures = sparameter_figures(os.path.join(folder, "sparams.dat"))
+    headroom, device = headroom_figure(os.path.join(folder, "headroom.dat"))
+    print(f"least headroom on {device}", flush=True)
+    for name, value in figures.items():
+        report(name, value)
+    report("headroom_mv", headroom, digits=1)
+
+
+if __name__ == "__main__":
+    main_guard(measure)

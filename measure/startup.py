@@ -1,0 +1,95 @@
+"""Start-up time, power and ripple from the start-up transients."""
+
+import os
+
+import numpy as np
+
+from measure.results import MeasurementError, main_guard, read_table, report
+
+SETTLE_BAND = 0.02
+FINAL_WINDOW = 1e-6
+OPERATING_POINT_TOLERANCE = 0.10
+STARTUP_LEAK_LIMIT = 1e-6
+RIPPLE_WINDOW = 30e-9
+
+
+def settle_time(time, vdd, supply_current):
+    """Time from VDD at 90% to the supply current staying within 2% of its final value."""
+    final_supply = vdd[-1]
+    reached = np.nonzero(vdd >= 0.9 * final_supply)[0]
+    if not len(reached):
+        raise MeasurementError("VDD never reaches 90% of its final value")
+    t90 = time[reached[0]]
+
+    final_current = final_value(time, supply_current)
+    outside = np.nonzero(np.abs(supply_current - final_current) > SETTLE_BAND * abs(final_current))[0]
+    last_outside = time[outside[-1]] if len(outside) else time[0]
+    if last_outside > time[-1] - FINAL_WINDOW:
+        raise MeasurementError("the supply current has not settled by the end of the run")
+    return max(last_outside - t90, 0.0), final_current
+
+
+def final_value(time, values):
+    """Mean over the last microsecond of a transient."""
+    tail = time >= time[-1] - FINAL_WINDOW
+    if tail.sum() < 5:
+        raise MeasurementError("too few points in the last microsecond")
+    return float(np.mean(values[tail]))
+
+
+def running_guard(final_current, operating_current, typical_current, startup_current):
+    """Refuse a settle time unless the core really runs and the start-up branch has let go."""
+    if final_current < 0.5 * typical_current:
+        raise MeasurementError(
+            f"settled supply current {final_current * 1e3:.3f} mA is under half the typical "
+            f"{typical_current * 1e3:.3f} mA: the core has not started")
+    if abs(final_current - operating_current) > OPERATING_POINT_TOLERANCE * operating_current:
+        raise MeasurementError(
+            f"settled supply current {final_current * 1e3:.3f} mA is not within 10% of the "
+            f"operating point's {operating_current * 1e3:.3f} mA")
+    if startup_current > STARTUP_LEAK_LIMIT:
+        raise MeasurementError(
+            f"the start-up branch still draws {startup_current * 1e6:.3f} uA once settled")
+
+
+def ripple(time, traces, window=RIPPLE_WINDOW):
+    """Greatest deviation from the mean over the end of a transient, in volts."""
+    tail = time >= time[-1] - window
+    if tail.sum() < 20:
+        raise MeasurementError("too few points at the end of the stability window")
+    return max(float(np.max(np.abs(trace[tail] - np.mean(trace[tail])))) for trace in traces)
+
+
+def window_traces(path):
+    """RFOUT and node Y of both halves, differential and common mode."""
+    time, vectors = read_table(path, ["v(rfout)", "v(xdut.yp)", "v(xdut.yn)", "i(vsupply)"])
+    differential = vectors["v(xdut.yp)"] - vectors["v(xdut.yn)"]
+    common = 0.5 * (vectors["v(xdut.yp)"] + vectors["v(xdut.yn)"])
+    return time, [vectors["v(rfout)"], differential, common], -vectors["i(vsupply)"]
+
+
+def measure(folder):
+    _, operating = read_table(os.path.join(folder, "op.dat"), ["isupply", "typical_current"])
+    operating_current = float(operating["isupply"][0])
+    typical_current = float(operating["typical_current"][0])
+
+    # ramp transient
+    time, ramp = read_table(os.path.join(folder, "startup.dat"),
+                            ["v(vdd)", "i(vsupply)", "istartup"])
+    supply_current = -ramp["i(vsupply)"]
+    settle, final_current = settle_time(time, ramp["v(vdd)"], supply_current)
+    startup_current = abs(final_value(time, ramp["istartup"]))
+    report("power_mw", 1e3 * final_value(time, ramp["v(vdd)"]) * final_current)
+
+    # stability window after settling
+    window_time, traces, window_current = window_traces(os.path.join(folder, "window.dat"))
+    if abs(np.mean(window_current) - final_current) > OPERATING_POINT_TOLERANCE * final_current:
+        raise MeasurementError("the stability window does not start from the running state")
+    report("ripple_mv", 1e3 * ripple(window_time, traces), digits=3)
+
+    running_guard(final_current, operating_current, typical_current, startup_current)
+    report("settle_us", 1e6 * settle, digits=3)
+
+
+if __name__ == "__main__":
+    main_guard(measure)

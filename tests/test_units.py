@@ -1,0 +1,187 @@
+"""Known answers of the measurement code on written signals."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import rf
+from measure.noise import noise_figures
+from measure.p1db import amplitude, compression_point
+from measure.results import MeasurementError, read_table
+from measure.startup import ripple, running_guard, settle_time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def write_table(path, scale, vectors):
+    """Write a file as ngspice's wrdata does with wr_vecnames and wr_singlescale."""
+    header = ["frequency"]
+    columns = [scale]
+    for name, values in vectors.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            header += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            header.append(name)
+            columns.append(values)
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in np.array(columns).T:
+            handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+    return str(path)
+
+
+# band edges
+
+FREQ = np.linspace(1e9, 10e9, 91)
+
+
+@pytest.mark.parametrize("edge", [3.1e9, 8.0e9])
+def test_worst_finds_either_band_edge(edge):
+    values = np.where(np.isclose(FREQ, edge), -3.0, 0.0)
+    values[0] = values[-1] = -9.0  # outside the band, never picked
+    assert rf.worst(FREQ, values, pick="min") == -3.0
+    assert rf.worst(FREQ, -values, pick="max") == 3.0
+
+
+def test_worst_refuses_an_empty_band():
+    with pytest.raises(MeasurementError):
+        rf.worst(np.array([1e9, 2e9]), np.array([0.0, 1.0]))
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_noise_figure_spread_in_both_orders(tmp_path, rising):
+    freq = np.linspace(3.1e9, 8e9, 50)
+    nf_db = np.linspace(2.0, 3.0, 50) if rising else np.linspace(3.0, 2.0, 50)
+    gain = np.full(50, 2.0 + 0j)
+    noise = np.sqrt(10 ** (nf_db / 10) * 4 * rf.BOLTZMANN * rf.T0 * 100 * 4)
+    figures = noise_figures(write_table(tmp_path / "noise.dat", freq, {"onoise_spectrum": noise}),
+                            write_table(tmp_path / "gain.dat", freq, {"v(rfout)": gain}))
+    assert figures["nf_max_db"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["nf_spread_db"] == pytest.approx(1.0, abs=1e-6)
+
+
+# stability, rejection
+
+def test_rollett_of_a_matched_pad():
+    pad = np.array([[[0, 0.5], [0.5, 0]]], dtype=complex)
+    k, b1f = rf.rollett(pad)
+    assert k[0] == pytest.approx(2.125)
+    assert b1f[0] == pytest.approx(0.9375)
+
+
+def test_rollett_of_an_unstable_two_port():
+    two_port = np.array([[[0.9, 0.1], [2.0, 0.9]]], dtype=complex)
+    k, b1f = rf.rollett(two_port)
+    assert k[0] == pytest.approx(-0.61975)
+    assert b1f[0] == pytest.approx(0.6279)
+
+
+def test_supply_rejection_is_signal_over_supply():
+    assert rf.supply_rejection_db(np.array([4.0]), np.array([0.04]))[0] == pytest.approx(40.0)
+    assert rf.supply_rejection_db(np.array([0.04]), np.array([4.0]))[0] == pytest.approx(-40.0)
+
+
+# compression
+
+def test_amplitude_of_a_tone():
+    time = np.linspace(0, 10e-9, 20001)
+    trace = 0.3 + 0.25 * np.sin(2 * np.pi * 6.5e9 * time + 0.4)
+    assert amplitude(time, trace) == pytest.approx(0.25, rel=1e-3)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_compression_point_of_a_known_curve(reverse):
+    power = np.arange(-40.0, 0.1, 2.0)
+    gain = 12.0 - np.clip(power + 20.0, 0, None) * 0.25  # 1 dB down at -16 dBm
+    if reverse:
+        power, gain = power[::-1], gain[::-1]
+    assert compression_point(power, gain) == pytest.approx(-16.0)
+
+
+def test_compression_point_refuses_a_sweep_that_never_compresses():
+    with pytest.raises(MeasurementError):
+        compression_point(np.array([-40.0, -30.0, -20.0]), np.array([12.0, 12.0, 11.9]))
+
+
+# start-up
+
+def start_up_record(delay):
+    time = np.linspace(0, 20e-6, 20001)
+    vdd = np.clip(time / 1e-6, 0, 1) * 1.2
+    current = np.where(time > 0.9e-6 + delay, 12e-3, 1e-6)
+    return time, vdd, current
+
+
+@pytest.mark.parametrize("delay", [2e-6, 5e-6])
+def test_settle_time_counts_from_vdd_at_90_percent(delay):
+    time, vdd, current = start_up_record(delay)
+    settle, final = settle_time(time, vdd, current)
+    assert settle == pytest.approx(delay, abs=2e-9)
+    assert final == pytest.approx(12e-3)
+
+
+def test_settle_time_refuses_a_current_still_moving():
+    time, vdd, current = start_up_record(18.6e-6)
+    with pytest.raises(MeasurementError):
+        settle_time(time, vdd, current)
+
+
+def test_guard_passes_a_running_core():
+    running_guard(12e-3, 12.2e-3, 13e-3, 0.2e-6)
+
+
+@pytest.mark.parametrize("final, operating, startup", [
+    (5e-6, 5e-6, 0.0),        # the core never started
+    (12e-3, 12e-3, 30e-6),    # the start-up branch never lets go
+    (12e-3, 14e-3, 0.0),      # settled away from the operating point
+])
+def test_guard_refuses(final, operating, startup):
+    with pytest.raises(MeasurementError):
+        running_guard(final, operating, 13e-3, startup)
+
+
+def test_ripple_sees_a_late_oscillation():
+    time = np.linspace(0, 150e-9, 15001)
+    quiet = 0.9 + 1e-6 * np.sin(2 * np.pi * 4e9 * time)
+    ringing = 0.9 + 5e-3 * np.sin(2 * np.pi * 4e9 * time)
+    assert ripple(time, [quiet]) < 2e-6
+    assert ripple(time, [quiet, ringing]) == pytest.approx(5e-3, rel=0.01)
+
+
+# result files
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        read_table(str(tmp_path / "noise.dat"), ["onoise_spectrum"])
+
+
+def test_empty_file_fails(tmp_path):
+    (tmp_path / "noise.dat").write_text("")
+    with pytest.raises(MeasurementError, match="empty"):
+        read_table(str(tmp_path / "noise.dat"), ["onoise_spectrum"])
+
+
+@pytest.mark.parametrize("body", [
+    "frequency onoise_spectrum\n3.1e9 1e-9\n3.2e9 garbled\n",
+    "frequency onoise_spectrum\n3.1e9 1e-9\n3.2e9\n",
+    "frequency onoise_spectrum\n3.1e9 1e-9\n3.2e9 nan\n",
+    "frequency something_else\n3.1e9 1e-9\n3.2e9 1e-9\n",
+])
+def test_garbled_file_fails(tmp_path, body):
+    (tmp_path / "noise.dat").write_text(body)
+    with pytest.raises(MeasurementError):
+        read_table(str(tmp_path / "noise.dat"), ["onoise_spectrum"])
+
+
+@pytest.mark.parametrize("module", ["sparams", "noise", "psrr", "startup", "p1db", "cmstab"])
+def test_post_script_fails_clearly_on_an_empty_run(tmp_path, module):
+    result = subprocess.run([sys.executable, "-m", f"measure.{module}", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "measurement failed" in result.stderr
+    assert " = " not in result.stdout
