@@ -16,6 +16,14 @@ typical:
 	done
 	@$(PYTHON) -m measure.table build/signoff
 
+# design studies at the typical corner, outside CI
+study:
+	$(PYTHON) benches/study/run.py
+
+# datasheet curves, committed with their generator
+plots:
+	$(PYTHON) doc/plots.py
+
 # what CI runs
 test: check signoff
 

@@ -38,9 +38,16 @@ xcs out ref cap_cmim w=6u l=6u ; 55 fF, flattens the output bond wires
 * decouple the supply next to the driver
 * The driver's common-mode current must return on the die. Through the VSS
 * bond wire it moves the sources of M1 and closes a loop that oscillates near
-* 4.3 GHz when the source shorts the input common mode.
-xcsup1 vdd vss cap_cmim w=57.7u l=57.7u ; 5 pF of 20 pF, 1.8 ohm at 4.3 GHz
-xcsup2 vdd vss cap_cmim w=57.7u l=57.7u ; 5 pF of 20 pF
-xcsup3 vdd vss cap_cmim w=57.7u l=57.7u ; 5 pF of 20 pF
-xcsup4 vdd vss cap_cmim w=57.7u l=57.7u ; 5 pF of 20 pF
+* 4.3 GHz when the source shorts the input common mode. Each capacitor has
+* 20 ohm in series, so that the bank damps that loop and does not resonate
+* with the bond wires near 3 GHz, where a plain 20 pF bank lowered the supply
+* rejection by about 15 dB.
+xcsup1 vdd sup1 cap_cmim w=57.7u l=57.7u ; 5 pF of 20 pF
+xrsup1 sup1 vss vss rppd w=10u l=0.5u b=0 ; 20 ohm, 5 ohm for the bank
+xcsup2 vdd sup2 cap_cmim w=57.7u l=57.7u ; 5 pF of 20 pF
+xrsup2 sup2 vss vss rppd w=10u l=0.5u b=0 ; 20 ohm
+xcsup3 vdd sup3 cap_cmim w=57.7u l=57.7u ; 5 pF of 20 pF
+xrsup3 sup3 vss vss rppd w=10u l=0.5u b=0 ; 20 ohm
+xcsup4 vdd sup4 cap_cmim w=57.7u l=57.7u ; 5 pF of 20 pF
+xrsup4 sup4 vss vss rppd w=10u l=0.5u b=0 ; 20 ohm
 .ends lna_driver

@@ -13,6 +13,10 @@ STARTUP_LEAK_LIMIT = 1e-6
 RIPPLE_WINDOW = 30e-9
 
 
+class NotRunning(MeasurementError):
+    """The run was read, and it shows a core that is not running as it should."""
+
+
 def settle_time(time, vdd, supply_current):
     """Time from VDD at 90% to the supply current staying within 2% of its final value."""
     final_supply = vdd[-1]
@@ -25,7 +29,7 @@ def settle_time(time, vdd, supply_current):
     outside = np.nonzero(np.abs(supply_current - final_current) > SETTLE_BAND * abs(final_current))[0]
     last_outside = time[outside[-1]] if len(outside) else time[0]
     if last_outside > time[-1] - FINAL_WINDOW:
-        raise MeasurementError("the supply current has not settled by the end of the run")
+        raise NotRunning("the supply current has not settled by the end of the run")
     return max(last_outside - t90, 0.0), final_current
 
 
@@ -40,15 +44,15 @@ def final_value(time, values):
 def running_guard(final_current, operating_current, typical_current, startup_current):
     """Refuse a settle time unless the core really runs and the start-up branch has let go."""
     if final_current < 0.5 * typical_current:
-        raise MeasurementError(
+        raise NotRunning(
             f"settled supply current {final_current * 1e3:.3f} mA is under half the typical "
             f"{typical_current * 1e3:.3f} mA: the core has not started")
     if abs(final_current - operating_current) > OPERATING_POINT_TOLERANCE * operating_current:
-        raise MeasurementError(
+        raise NotRunning(
             f"settled supply current {final_current * 1e3:.3f} mA is not within 10% of the "
             f"operating point's {operating_current * 1e3:.3f} mA")
     if startup_current > STARTUP_LEAK_LIMIT:
-        raise MeasurementError(
+        raise NotRunning(
             f"the start-up branch still draws {startup_current * 1e6:.3f} uA once settled")
 
 
@@ -73,21 +77,27 @@ def measure(folder):
     operating_current = float(operating["isupply"][0])
     typical_current = float(operating["typical_current"][0])
 
-    # ramp transient
+    # stability window, which starts from the operating point
+    window_time, traces, window_current = window_traces(os.path.join(folder, "window.dat"))
+    window_mean = float(np.mean(window_current))
+    if window_mean < 0.5 * typical_current:
+        raise MeasurementError("the stability window starts from a core that is off")
+    if abs(window_mean - operating_current) > OPERATING_POINT_TOLERANCE * operating_current:
+        raise MeasurementError("the stability window drifts away from the operating point")
+    report("ripple_mv", 1e3 * ripple(window_time, traces), digits=3)
+
+    # supply ramp, judged only once the core is shown to run
     time, ramp = read_table(os.path.join(folder, "startup.dat"),
                             ["v(vdd)", "i(vsupply)", "istartup"])
     supply_current = -ramp["i(vsupply)"]
-    settle, final_current = settle_time(time, ramp["v(vdd)"], supply_current)
-    startup_current = abs(final_value(time, ramp["istartup"]))
+    try:
+        settle, final_current = settle_time(time, ramp["v(vdd)"], supply_current)
+        startup_current = abs(final_value(time, ramp["istartup"]))
+        running_guard(final_current, operating_current, typical_current, startup_current)
+    except NotRunning as reason:
+        print(f"settle_us and power_mw are not printed: {reason}", flush=True)
+        return
     report("power_mw", 1e3 * final_value(time, ramp["v(vdd)"]) * final_current)
-
-    # stability window after settling
-    window_time, traces, window_current = window_traces(os.path.join(folder, "window.dat"))
-    if abs(np.mean(window_current) - final_current) > OPERATING_POINT_TOLERANCE * final_current:
-        raise MeasurementError("the stability window does not start from the running state")
-    report("ripple_mv", 1e3 * ripple(window_time, traces), digits=3)
-
-    running_guard(final_current, operating_current, typical_current, startup_current)
     report("settle_us", 1e6 * settle, digits=3)
 
 

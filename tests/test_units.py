@@ -185,3 +185,28 @@ def test_post_script_fails_clearly_on_an_empty_run(tmp_path, module):
     assert result.returncode != 0
     assert "measurement failed" in result.stderr
     assert " = " not in result.stdout
+
+
+def write_startup_run(folder, settled):
+    time = np.linspace(0, 21e-6, 2101)
+    vdd = np.clip(time / 1e-6, 0, 1) * 1.2
+    current = np.where(time > 2e-6, 12e-3, 2e-6) if settled else np.full_like(time, 2e-6)
+    rows = ["time v(vdd) i(vsupply) istartup"]
+    rows += [f"{t:.9e} {v:.6e} {-i:.6e} 0" for t, v, i in zip(time, vdd, current)]
+    (folder / "startup.dat").write_text("\n".join(rows) + "\n")
+    (folder / "op.dat").write_text("index isupply typical_current\n0 12e-3 13e-3\n")
+    window = np.linspace(0, 150e-9, 1501)
+    rows = ["time v(rfout) v(xdut.yp) v(xdut.yn) i(vsupply)"]
+    rows += [f"{t:.9e} 0 0.9 0.9 -12e-3" for t in window]
+    (folder / "window.dat").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("settled", [True, False])
+def test_startup_prints_settle_time_only_for_a_running_core(tmp_path, settled):
+    write_startup_run(tmp_path, settled)
+    result = subprocess.run([sys.executable, "-m", "measure.startup", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "ripple_mv = " in result.stdout
+    assert ("settle_us = " in result.stdout) == settled
+    assert ("power_mw = " in result.stdout) == settled

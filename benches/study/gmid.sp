@@ -17,7 +17,7 @@ foreach gate 0.50 0.55 0.60 0.65 0.70 0.75 0.80
   alterparam vgs = $gate
   reset
   op
-  let density = @n.xdevice.nsg13_lv_nmos[ids] / 10e-6 * 1e6
+  let density = @n.xdevice.nsg13_lv_nmos[ids] * 1e5
   let ratio = @n.xdevice.nsg13_lv_nmos[gm] / @n.xdevice.nsg13_lv_nmos[ids]
   echo "$gate  $&density  $&ratio"
 end
