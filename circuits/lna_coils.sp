@@ -1,12 +1,7 @@
 * unawideband lumped coils
+
 * Every winding carries its loss as a series resistance of wL/Q at 6.5 GHz
 * with Q = 10, so the loss term is l * 4.0841e9 ohm/H.
-
-* single coil
-.subckt lna_coil a b l=1n
-lcoil a mid {l}
-rloss mid b {l*4.0841e9}
-.ends lna_coil
 
 * input transformer, n:1, one half
 * The secondary is wound so that a rise at the gate end of the primary

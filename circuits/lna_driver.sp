@@ -26,8 +26,8 @@ xcnn dn gp cap_cmim w=4.5u l=4.5u ; 31 fF, equals Cgd of Ms
 
 * tune the balun primary
 * The tuning capacitor is split, and its middle node returns to vss through
-* about 30 ohm. This damps the common-mode ring of the VSS bond wire near
-* 9 GHz, which reaches a Q of about 60 with a plain differential capacitor.
+* about 30 ohm, which damps common-mode ringing of the primary against the
+* VSS bond wire.
 xctp dp mid cap_cmim w=6u l=6u ; 55 fF, with the drain capacitance peaks the driver near 8 GHz
 xctn dn mid cap_cmim w=6u l=6u ; 55 fF, with the drain capacitance peaks the driver near 8 GHz
 xrcm mid vss vss rppd w=8u l=0.7u b=0 ; 31 ohm, least ring over the corners

@@ -9,15 +9,15 @@ xcin_n rfin_n an cap_cmim w=26u l=26u ; 1 pF, its reactance is part of the input
 
 * input devices, gates on node A, sources on the transformer secondaries
 xm1p xp ap sp vss sg13_lv_nmos w=120u l=0.13u ng=24
-+ as=24.7p ad=22.8p ps=139.88u pd=129.12u ; 3 mA, 29 mS for Re(Yin) near 20 mS, small drain for node X
++ as=24.7p ad=22.8p ps=139.88u pd=129.12u ; 3.2 mA, 31 mS, about 17 mS of input conductance at n = 1.75
 xm1n xn an sn vss sg13_lv_nmos w=120u l=0.13u ng=24
-+ as=24.7p ad=22.8p ps=139.88u pd=129.12u ; 3 mA, 29 mS for Re(Yin) near 20 mS, small drain for node X
++ as=24.7p ad=22.8p ps=139.88u pd=129.12u ; 3.2 mA, 31 mS, about 17 mS of input conductance at n = 1.75
 
 * cascodes
 xm2p yp vcas xp vss sg13_lv_nmos w=100u l=0.13u ng=20
-+ as=20.9p ad=19p ps=118.36u pd=107.6u ; 2.7 mA, wide for a low VGS so node X clears M1's VDSAT at slow_hot
++ as=20.9p ad=19p ps=118.36u pd=107.6u ; 2.9 mA, wide for a low VGS so node X clears M1's VDSAT at slow_hot
 xm2n yn vcas xn vss sg13_lv_nmos w=100u l=0.13u ng=20
-+ as=20.9p ad=19p ps=118.36u pd=107.6u ; 2.7 mA, wide for a low VGS so node X clears M1's VDSAT at slow_hot
++ as=20.9p ad=19p ps=118.36u pd=107.6u ; 2.9 mA, wide for a low VGS so node X clears M1's VDSAT at slow_hot
 
 * noise-cancelling devices, sources on the filtered node VDD3
 xm3p xp gp vdd3 vdd3 sg13_lv_pmos w=60u l=0.13u ng=12
@@ -34,8 +34,8 @@ xrb3p gp vb3 vss rppd w=1u l=24u b=0 ; 6.2 kohm, above 5 kohm at bcs
 xrb3n gn vb3 vss rppd w=1u l=24u b=0 ; 6.2 kohm, above 5 kohm at bcs
 
 * load resistors, in series with the load coils
-xrlp vdd rp vss rppd w=10u l=2.8u b=0 ; 80 ohm, 0.22 V drop at 2.7 mA
-xrln vdd rn vss rppd w=10u l=2.8u b=0 ; 80 ohm, 0.22 V drop at 2.7 mA
+xrlp vdd rp vss rppd w=10u l=2.8u b=0 ; 80 ohm, 0.23 V drop at 2.9 mA
+xrln vdd rn vss rppd w=10u l=2.8u b=0 ; 80 ohm, 0.23 V drop at 2.9 mA
 
 * filter VDD3 against supply ripple
 xrf3 vdd vdd3 vss rppd w=10u l=0.88u b=0 ; 30 ohm, pole near 265 MHz
