@@ -56,9 +56,14 @@ def table_lines(output):
         if not line.strip() or line.startswith((" Reference value", "Doing analysis", "Note:",
                                                  "Circuit:", "No. of Data", "Using ")):
             continue
-        if line[0].isdigit() or line.split()[0] in ("vgs_v", "code", "supply_v"):
+        if line[0].isdigit() or line.split()[0] in ("vgs_v", "code", "supply_v", "device", "supply_ma"):
             keep.append(line)
     return keep
+
+
+def study_operating_point(build):
+    print("operating point of one half and of the supply", flush=True)
+    print("\n".join(table_lines(deck("operating_point", os.path.join(build, "operating_point")))))
 
 
 def study_gmid(build):
@@ -103,7 +108,7 @@ def study_trim_range(build):
 
 def main():
     build = os.path.join(ROOT, "build", "study")
-    studies = [study_gmid, study_cancellation, study_rezin, study_supply_filter, study_trim_range]
+    studies = [study_operating_point, study_gmid, study_cancellation, study_rezin, study_supply_filter, study_trim_range]
     failed = []
     for study in studies:
         try:
