@@ -1,13 +1,6 @@
 * noise figure with and without the M3 cancellation path
 .include corner.inc
-.include $ROOT/circuits/lna_stage1.sp
-.include $ROOT/circuits/lna_driver.sp
-.include $ROOT/circuits/lna_bias.sp
-.include $ROOT/circuits/lna_trim.sp
-.include $ROOT/circuits/lna.sp
-.include $ROOT/circuits/lna_coils.sp
-.include $ROOT/circuits/lna_package.sp
-.include $ROOT/benches/common.sp
+.include amplifier.inc
 .param code = 8
 .param cut = 1e-18
 

@@ -1,13 +1,6 @@
 * trim DAC range and replica current
 .include corner.inc
-.include $ROOT/circuits/lna_stage1.sp
-.include $ROOT/circuits/lna_driver.sp
-.include $ROOT/circuits/lna_bias.sp
-.include $ROOT/circuits/lna_trim.sp
-.include $ROOT/circuits/lna.sp
-.include $ROOT/circuits/lna_coils.sp
-.include $ROOT/circuits/lna_package.sp
-.include $ROOT/benches/common.sp
+.include amplifier.inc
 .param code = 8
 .param supply = 1.2
 .param pin = 0.3
