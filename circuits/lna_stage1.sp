@@ -26,8 +26,8 @@ xm3n xn gn vdd3 vdd3 sg13_lv_pmos w=60u l=0.13u ng=12
 + as=13.3p ad=11.4p ps=75.32u pd=64.56u ; 0.3 mA, gm3 4 mS, its own noise sets the size
 
 * couple node A to the M3 gates
-xcbp ap gp cap_cmim w=15u l=15u ; 340 fF, about 3 Cgs3 with its overlap
-xcbn an gn cap_cmim w=15u l=15u ; 340 fF, about 3 Cgs3 with its overlap
+xcbp ap gp cap_cmim w=8.9u l=8.9u ; 120 fF, 2.8 Cgs3 with its 25 fF overlap
+xcbn an gn cap_cmim w=8.9u l=8.9u ; 120 fF, 2.8 Cgs3 with its 25 fF overlap
 
 * bias the M3 gates from VB3
 xrb3p gp vb3 vss rppd w=1u l=24u b=0 ; 6.2 kohm, above 5 kohm at bcs
