@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed by reading and hand calculation before the circuits were designed, and a second reading of the plan followed. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The figures in the last column are from ``signoff sim`` runs of every bench at the four corners at commit 0801619 and from ``make study`` at the same commit, unless a row says otherwise.
+The plan of the amplifier was reviewed by reading and hand calculation before the circuits were designed, and a second reading of the plan followed. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The figures in the last column are from ``signoff sim`` runs of every bench at the four corners at commit 564f771 and from ``make study`` at the same commit, unless a row says otherwise.
 
 First review
 ------------
@@ -24,12 +24,12 @@ First review
      - With M3's source on VDD, node Y carries 3.4 to 5.5 times the supply ripple as common mode, and mismatch brings supply rejection to 25 to 30 dB.
      - high
      - The M3 sources and the VB3 reference diode sit on VDD3 (30 ohm of rppd, 20 pF of cap_cmim). Both gains are measured against pin voltages.
-     - psrr row, 10 samples at every corner: least 32.9 dB (slow_cold). ``make study``: least of 10 samples at tt is 35.64 dB filtered and 33.96 dB with VDD3 tied to VDD.
+     - psrr row, 10 samples at every corner: least 32.98 dB (slow_cold). ``make study``: least of 10 samples at tt is 35.81 dB filtered and 34.51 dB with VDD3 tied to VDD.
    * - DR-3
      - With the 85 C current and RL of 222 ohm at wcs, the stack needs 1.01 to 1.16 V of 1.08 V at slow_hot.
      - high
      - Headroom is budgeted at slow_hot. RL is 80 ohm, Lk carries most of the load, and M2 is sized wide for a low VGS.
-     - headroom row at every corner: least 66.7 mV (slow_hot). Gain rows met at slow_hot (S21 least 14.88 dB).
+     - headroom row at every corner: least 66.7 mV (slow_hot). Gain rows met at slow_hot (S21 least 14.63 dB).
    * - DR-4
      - A dead bias core draws microamperes, so a settle time near zero passes, and a start-up branch that never lets go is hidden.
      - high
@@ -39,12 +39,12 @@ First review
      - An sg13_lv device at 2 mA and 0.2 V of overdrive gives 14 to 15 mS, not 20 mS, so S21 is about 10.2 dB.
      - high
      - The driver gm is sized from gm/Id runs. Each Ms carries 3.9 mA for 29 mS at tt.
-     - ``make study`` gm/Id table (25.7 uA/um at gm/Id 9.7, 58.9 uA/um at 7.1). s21_min row at every corner: least 13.02 dB (slow_cold).
+     - ``make study`` gm/Id table (25.7 uA/um at gm/Id 9.7, 58.9 uA/um at 7.1). s21_min row at every corner: least 12.77 dB (slow_cold).
    * - DR-6
      - With the current trimmed to its typical value, stage 1 gain follows RL alone, about 1.5 dB at the crossings.
      - medium
      - Lk carries most of the load (7.5 nH a half, 306 ohm at 6.5 GHz against 80 ohm of RL).
-     - Gain goals: rise 0.07 dB met, fall 1.83 dB at slow_cold still open (signoff/pending). The crossing runs are not yet recorded.
+     - Gain goals: rise 0.02 dB met, fall 1.80 dB at slow_cold still open (signoff/pending). The crossing runs are not yet recorded.
    * - DR-7
      - Code 15 gave +21.9% where wcs and ff need +26%, and the replica reading moved by up to four codes.
      - medium
@@ -53,13 +53,13 @@ First review
    * - DR-8
      - n = 2 with a 200 um M3 gives Sdd11 of -8.4 dB at 8 GHz, and -7.5 dB with capacitors 10% high.
      - medium
-     - n = 1.75, CB at about 3 Cgs3 with M3's overlap included, and a 1 pF input DC block that is part of the match.
-     - sdd11_max row at every corner: greatest -12.18 dB (tt).
+     - n = 1.75, CB of 120 fF (2.8 Cgs3 with M3's gate-source overlap), and a 1 pF input DC block that is part of the match.
+     - sdd11_max row at every corner: greatest -11.47 dB (tt).
    * - DR-9
      - The Lp loss noise is 6.4 times larger at 3.1 GHz than at 8 GHz, which uses about 0.25 dB of the spread.
      - low
      - The noise budget is kept at 3.1, 5 and 8 GHz.
-     - nf_spread row at tt: 0.52 dB.
+     - nf_spread row at tt: 0.53 dB.
 
 Second review
 -------------

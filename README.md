@@ -48,21 +48,21 @@ This is release 0.1: every block is a transistor schematic, simulated with estim
 
 ## Results at typical
 
-Every figure below is from the schematic at the tt corner (1.2 V, 27 C) with trim code 8, made by `make typical` at commit 59a66bf. The limits are the specification's.
+Every figure below is from the schematic at the tt corner (1.2 V, 27 C) with trim code 8, made by `make typical` at commit 564f771. The limits are the specification's.
 
 | Figure | Value | Limit |
 |---|---|---|
-| S21, least from 3.1 to 8 GHz | 16.53 dB | at least 10 dB |
-| S21 at 6.5 GHz | 18.20 dB | at least 10 dB |
-| Sdd11, greatest from 3.1 to 8 GHz | -12.18 dB | at most -7 dB (stretch -10 dB) |
-| Noise figure, greatest from 3.1 to 8 GHz | 3.26 dB | at most 5 dB |
-| Noise figure spread | 0.52 dB | at most 0.8 dB |
-| Supply rejection, least of 10 mismatch samples | 35.64 dB | at least 30 dB |
+| S21, least from 3.1 to 8 GHz | 16.32 dB | at least 10 dB |
+| S21 at 6.5 GHz | 17.99 dB | at least 10 dB |
+| Sdd11, greatest from 3.1 to 8 GHz | -11.47 dB | at most -7 dB (stretch -10 dB) |
+| Noise figure, greatest from 3.1 to 8 GHz | 3.35 dB | at most 5 dB |
+| Noise figure spread | 0.53 dB | at most 0.8 dB |
+| Supply rejection, least of 10 mismatch samples | 35.81 dB | at least 30 dB |
 | Power after start-up | 17.57 mW | at most 24 mW |
-| Rollett K, least from 1 to 20 GHz | 1764 | at least 1 |
+| Rollett K, least from 1 to 20 GHz | 1898 | at least 1 |
 | B1f, least from 1 to 20 GHz | 0.146 | at least 0 |
-| Start-up, 1 us and 100 us ramps | 0.10 us, 7.88 us | at most 10 us |
-| Input 1 dB compression at 6.5 GHz | -18.32 dBm | stretch, at least -20 dBm |
+| Start-up, 1 us and 100 us ramps | 0.11 us, 7.88 us | at most 10 us |
+| Input 1 dB compression at 6.5 GHz | -18.14 dBm | stretch, at least -20 dBm |
 | Least VDS - VDSAT of the signal devices | 157 mV | project row, at least 50 mV |
 | Ripple after a supply kick, any source balun | 0.000 mV | project rows, at most 1 mV |
 
@@ -70,9 +70,9 @@ Every figure below is from the schematic at the tt corner (1.2 V, 27 C) with tri
 
 ![Noise figure at the four corners](doc/noise_figure.png)
 
-The plots are drawn by doc/plots.py (`make plots`) from `signoff sim` runs of the sparams and noise benches at commit 0801619, whose circuits equal those of 59a66bf.
+The plots are drawn by doc/plots.py (`make plots`) from `signoff sim` runs of the sparams and noise benches at commit 564f771.
 
-At the other corners every binding row is met on the schematic, and the gain at 6.5 GHz falls to 16.37 dB at slow_cold, 1.83 dB below typical. That spread is open until the trim procedure exists, and stands in signoff/pending with the other open items. doc/design_notes.rst has the corner figures and the design history, and doc/design_review.rst the review findings and the tests that cover them.
+At the other corners every binding row is met on the schematic, and the gain at 6.5 GHz falls to 16.19 dB at slow_cold, 1.80 dB below typical. That spread is open until the trim procedure exists, and stands in signoff/pending with the other open items. doc/design_notes.rst has the corner figures and the design history, and doc/design_review.rst the review findings and the tests that cover them.
 
 ## Using the project
 
