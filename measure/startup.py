@@ -72,19 +72,32 @@ def window_traces(path):
     return time, [vectors["v(rfout)"], differential, common], -vectors["i(vsupply)"]
 
 
-def measure(folder):
+def operating_point(folder):
+    """Supply current of the operating point and the bench's typical current."""
     _, operating = read_table(os.path.join(folder, "op.dat"), ["isupply", "typical_current"])
-    operating_current = float(operating["isupply"][0])
-    typical_current = float(operating["typical_current"][0])
+    return float(operating["isupply"][0]), float(operating["typical_current"][0])
 
-    # stability window, which starts from the operating point
-    window_time, traces, window_current = window_traces(os.path.join(folder, "window.dat"))
-    window_mean = float(np.mean(window_current))
+
+def window_ripple(folder, operating_current, typical_current):
+    """Ripple of the stability window, refused unless it starts from a running core."""
+    if operating_current < 0.5 * typical_current:
+        raise MeasurementError(
+            f"operating point draws {operating_current * 1e3:.3f} mA, under half the typical "
+            f"{typical_current * 1e3:.3f} mA: the core is not running")
+    time, traces, current = window_traces(os.path.join(folder, "window.dat"))
+    window_mean = float(np.mean(current))
     if window_mean < 0.5 * typical_current:
         raise MeasurementError("the stability window starts from a core that is off")
     if abs(window_mean - operating_current) > OPERATING_POINT_TOLERANCE * operating_current:
         raise MeasurementError("the stability window drifts away from the operating point")
-    report("ripple_mv", 1e3 * ripple(window_time, traces), digits=3)
+    return ripple(time, traces)
+
+
+def measure(folder):
+    operating_current, typical_current = operating_point(folder)
+
+    # stability window, which starts from the operating point
+    report("ripple_mv", 1e3 * window_ripple(folder, operating_current, typical_current), digits=3)
 
     # supply ramp, judged only once the core is shown to run
     time, ramp = read_table(os.path.join(folder, "startup.dat"),
