@@ -230,6 +230,9 @@ Start-up device not fully off
 Start-up from leakage
    With the start-up device's gate tied to VDD the core still starts from leakage: 0.75 us after VDD reaches 90% at tt on the 1 us ramp, and not within the 20 us of the run at slow_cold (``signoff sim`` of the patched copy). The planted fault tests/faults/startup_off.patch is therefore caught at slow_cold.
 
+Start-up post exited as a crash
+   With the start-up device off, the startup post script first stopped with a non-zero exit when the supply current never settled, which reads as a failed run rather than a measured dead core. It now reads the run, prints ripple_mv from the stability window, and leaves out settle_us and power_mw with the reason, so the startup row fails on the figure that is missing.
+
 Simulator traps
 ---------------
 
