@@ -1,9 +1,11 @@
 * unawideband pads and bond wires
 
 * bond wire, 1 nH with Q = 10 at 6.5 GHz
+* 0.1 ohm is 1 mm of 18 um gold wire. The loss ladder lna_skin is in
+* lna_coils.sp, which every deck includes with this file.
 .subckt lna_bondwire board die
-lwire board mid 1n
-rwire mid die 4.084
+lwire board mid {1n*skin_core(1n, 0.1)}
+xloss mid die lna_skin l=1n rdc=0.1
 .ends lna_bondwire
 
 * pads on the die, bond wires to the board
