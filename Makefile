@@ -1,10 +1,10 @@
 # unawideband build
 
 CONFIG := signoff/unawideband.toml
-BENCHES := sparams noise psrr startup p1db cmstab
+BENCHES := trim sparams noise psrr startup p1db cmstab
 PYTHON ?= python3
 
-.PHONY: all typical test check signoff study plots clean
+.PHONY: all typical test check signoff study plots trim-table clean
 
 all: typical
 
@@ -19,6 +19,10 @@ typical:
 # design studies at the typical corner, outside CI
 study:
 	$(PYTHON) benches/study/run.py
+
+# target table of the trim procedure, committed with its generator
+trim-table:
+	$(PYTHON) trim/table.py
 
 # datasheet curves, committed with their generator
 plots:

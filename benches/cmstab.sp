@@ -1,4 +1,4 @@
-* unawideband common-mode stability with other baluns
+* unawideband common-mode and odd-mode stability with other baluns
 .include $ROOT/circuits/lna.sp
 .include $ROOT/circuits/lna_coils.sp
 .include $ROOT/circuits/lna_package.sp
@@ -12,14 +12,16 @@ vsupply vdd 0 {vdd}
 xtrim trim3 trim2 trim1 trim0 bench_trim code={code} level={vdd}
 vtypical typical 0 {typical_current}
 
-* source with its common mode shorted (1) or open (2), and load
+* source with its common mode at 25 ohm (0), shorted (1) or open (2), and load
 vsource drive 0 dc 0
 xsource drive rfin_p rfin_n 0 bench_source cm={source_cm}
 xdut rfin_p rfin_n rfout 0 vdd 0 trim3 trim2 trim1 trim0 irep lna
+.include $ROOT/benches/trim.inc
 rload rfout 0 50
 
-* common-mode kick on the die supply
+* common-mode kick on the die supply, then an odd-mode kick between the Y nodes
 ikick 0 xdut.vdd_die pwl(0 0 20n 0 20.05n 1m 20.1n 0)
+iodd xdut.yn xdut.yp pwl(0 0 40n 0 40.05n 1m 40.1n 0)
 
 .control
 set wr_vecnames

@@ -13,6 +13,7 @@ xtrim trim3 trim2 trim1 trim0 bench_trim code={code} level={vdd}
 vsource drive 0 dc 0 ac 1
 xsource drive rfin_p rfin_n 0 bench_source cm=0
 xdut rfin_p rfin_n rfout 0 vdd 0 trim3 trim2 trim1 trim0 irep lna
+.include $ROOT/benches/trim.inc
 rload rfout 0 50 noisy=0
 
 .control

@@ -14,19 +14,20 @@ xtrim trim3 trim2 trim1 trim0 bench_trim code={code} level={vdd}
 vsource drive 0 dc 0 sin(0 {amplitude} 6.5g)
 xsource drive rfin_p rfin_n 0 bench_source cm=0
 xdut rfin_p rfin_n rfout 0 vdd 0 trim3 trim2 trim1 trim0 irep lna
+.include $ROOT/benches/trim.inc
 rload rfout 0 50
 
 .control
 set wr_vecnames
 set wr_singlescale
 
-* sweep the available power, in dBm
-foreach level -40 -30 -26 -22 -19 -16 -13 -10 -7 -4 -1
+* sweep the available power, in dBm, in 1 dB steps through compression
+foreach level -40 -30 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13
   let peak = sqrt(0.8 * 10^($level / 10))
   alterparam amplitude = $&peak
   reset
   save v(drive) v(rfout)
-  tran 1p 8n 0 2p
+  tran 1p 40n 0 2p
   wrdata p1db_{$level}.dat v(drive) v(rfout)
 end
 .endc

@@ -13,6 +13,7 @@ xtrim trim3 trim2 trim1 trim0 bench_trim code={code} level={vdd}
 vsource drive 0 dc 0 ac 1
 xsource drive rfin_p rfin_n 0 bench_source cm=0
 xdut rfin_p rfin_n rfout 0 vdd 0 trim3 trim2 trim1 trim0 irep lna
+.include $ROOT/benches/trim.inc
 rload rfout 0 50
 iripple 0 xdut.vdd_die dc 0 ac 0
 
@@ -20,9 +21,9 @@ iripple 0 xdut.vdd_die dc 0 ac 0
 set wr_vecnames
 set wr_singlescale
 
-* gain from the RFIN pins
+* gain from the board side of the RFIN bond wires
 ac lin 50 3.1e9 8e9
-wrdata signal.dat v(rfout) v(xdut.rfin_p_die) v(xdut.rfin_n_die)
+wrdata signal.dat v(rfout) v(rfin_p) v(rfin_n)
 
 * gain from the VDD pin
 alter @vsource[acmag] = 0

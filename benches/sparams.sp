@@ -14,6 +14,7 @@ vport1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
 vport3 rfout 0 dc 0 ac 1 portnum 3 z0 50
 xdut rfin_p rfin_n rfout 0 vdd 0 trim3 trim2 trim1 trim0 irep lna
+.include $ROOT/benches/trim.inc
 
 .control
 set wr_vecnames

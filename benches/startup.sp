@@ -17,6 +17,7 @@ vtypical typical 0 {typical_current}
 vsource drive 0 dc 0
 xsource drive rfin_p rfin_n 0 bench_source cm=0
 xdut rfin_p rfin_n rfout 0 vdd 0 trim3 trim2 trim1 trim0 irep lna
+.include $ROOT/benches/trim.inc
 rload rfout 0 50
 
 * common-mode kick on the die supply, in the stability window only

@@ -10,6 +10,8 @@ from measure.results import MeasurementError, main_guard, read_table, report
 
 FREQUENCY = 6.5e9
 PERIODS = 20
+SETTLE_LOOKBACK = 5e-9
+SETTLE_DB = 0.01
 SOURCE_OHM = 100.0
 LOAD_OHM = 50.0
 
@@ -24,6 +26,24 @@ def amplitude(time, values, frequency=FREQUENCY, periods=PERIODS):
     trace = np.interp(uniform, time, values)
     phasor = np.exp(-2j * np.pi * frequency * uniform)
     return float(2.0 * abs(np.mean(trace * phasor)))
+
+
+def settled_amplitude(time, values, frequency=FREQUENCY, periods=PERIODS):
+    """Amplitude at the end of a transient, refused while it still drifts.
+
+    The last window is compared with one that ends SETTLE_LOOKBACK earlier.
+    """
+    earlier = time <= time[-1] - SETTLE_LOOKBACK
+    final = amplitude(time, values, frequency, periods)
+    before = amplitude(time[earlier], values[earlier], frequency, periods)
+    if final <= 0 or before <= 0:
+        raise MeasurementError("no output tone")
+    drift = 20.0 * np.log10(final / before)
+    if abs(drift) > SETTLE_DB:
+        raise MeasurementError(
+            f"the output amplitude still moves {drift:+.3f} dB in the last "
+            f"{SETTLE_LOOKBACK * 1e9:.0f} ns: the run is too short to have settled")
+    return final
 
 
 def dbm(power_watt):
@@ -57,7 +77,7 @@ def sweep(folder):
             raise MeasurementError(f"{path}: unexpected result file")
         time, vectors = read_table(path, ["v(drive)", "v(rfout)"])
         source = amplitude(time, vectors["v(drive)"])
-        output = amplitude(time, vectors["v(rfout)"])
+        output = settled_amplitude(time, vectors["v(rfout)"])
         inputs.append(dbm(source ** 2 / (8.0 * SOURCE_OHM)))
         outputs.append(dbm(output ** 2 / (2.0 * LOAD_OHM)))
     return np.array(inputs), np.array(outputs)

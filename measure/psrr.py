@@ -1,11 +1,11 @@
-"""Supply rejection against pin voltages."""
+"""Supply rejection against the board-side RFIN and die-side VDD voltages."""
 
 import os
 
 from measure import rf
 from measure.results import MeasurementError, main_guard, read_table, report
 
-SIGNAL = ["v(rfout)", "v(xdut.rfin_p_die)", "v(xdut.rfin_n_die)"]
+SIGNAL = ["v(rfout)", "v(rfin_p)", "v(rfin_n)"]
 SUPPLY = ["v(rfout)", "v(xdut.vdd_die)"]
 
 
@@ -15,7 +15,7 @@ def psrr_figure(signal_path, supply_path):
     supply_freq, supply = read_table(supply_path, SUPPLY)
     if len(freq) != len(supply_freq) or abs(freq - supply_freq).max() > 1e-6 * freq.max():
         raise MeasurementError("signal and supply runs use different frequencies")
-    signal_gain = signal["v(rfout)"] / (signal["v(xdut.rfin_p_die)"] - signal["v(xdut.rfin_n_die)"])
+    signal_gain = signal["v(rfout)"] / (signal["v(rfin_p)"] - signal["v(rfin_n)"])
     supply_gain = supply["v(rfout)"] / supply["v(xdut.vdd_die)"]
     return rf.worst(freq, rf.supply_rejection_db(signal_gain, supply_gain), pick="min")
 

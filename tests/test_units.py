@@ -9,7 +9,7 @@ import pytest
 
 from measure import rf
 from measure.noise import noise_figures
-from measure.p1db import amplitude, compression_point
+from measure.p1db import amplitude, compression_point, settled_amplitude
 from measure.results import MeasurementError, read_table
 from measure.startup import ripple, running_guard, settle_time
 
@@ -92,6 +92,22 @@ def test_amplitude_of_a_tone():
     time = np.linspace(0, 10e-9, 20001)
     trace = 0.3 + 0.25 * np.sin(2 * np.pi * 6.5e9 * time + 0.4)
     assert amplitude(time, trace) == pytest.approx(0.25, rel=1e-3)
+
+
+def test_settled_amplitude_of_a_steady_tone():
+    time = np.linspace(0, 40e-9, 80001)
+    trace = 0.25 * np.sin(2 * np.pi * 6.5e9 * time)
+    assert settled_amplitude(time, trace) == pytest.approx(0.25, rel=1e-3)
+
+
+@pytest.mark.parametrize("time_constant", [15e-9, -60e-9])
+def test_settled_amplitude_refuses_a_drifting_tone(time_constant):
+    # rising towards its final value, or slowly falling
+    time = np.linspace(0, 40e-9, 80001)
+    envelope = 0.25 * (1 - 0.2 * np.exp(-time / time_constant)) if time_constant > 0 \
+        else 0.25 * np.exp(time / time_constant)
+    with pytest.raises(MeasurementError, match="settled"):
+        settled_amplitude(time, envelope * np.sin(2 * np.pi * 6.5e9 * time))
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -178,7 +194,7 @@ def test_garbled_file_fails(tmp_path, body):
         read_table(str(tmp_path / "noise.dat"), ["onoise_spectrum"])
 
 
-@pytest.mark.parametrize("module", ["sparams", "noise", "psrr", "startup", "p1db", "cmstab"])
+@pytest.mark.parametrize("module", ["sparams", "noise", "psrr", "startup", "p1db", "cmstab", "trim"])
 def test_post_script_fails_clearly_on_an_empty_run(tmp_path, module):
     result = subprocess.run([sys.executable, "-m", f"measure.{module}", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
@@ -210,3 +226,47 @@ def test_startup_prints_settle_time_only_for_a_running_core(tmp_path, settled):
     assert "ripple_mv = " in result.stdout
     assert ("settle_us = " in result.stdout) == settled
     assert ("power_mw = " in result.stdout) == settled
+
+
+def write_window(path, swing):
+    """A quiet window with a decaying differential ring of a known peak after 40 ns."""
+    time = np.linspace(0, 150e-9, 15001)
+    ring = np.where(time >= 40e-9, swing * np.exp(-(time - 40e-9) / 1e-9)
+                    * np.cos(2 * np.pi * 5e9 * (time - 40e-9)), 0.0)
+    rows = ["time v(rfout) v(xdut.yp) v(xdut.yn) i(vsupply)"]
+    rows += [f"{t:.9e} 0 {0.9 + r / 2:.9e} {0.9 - r / 2:.9e} -12e-3" for t, r in zip(time, ring)]
+    path.write_text("\n".join(rows) + "\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("swing", [0.02, 0.3])
+def test_odd_kick_response_reads_the_peak(tmp_path, swing):
+    from measure.cmstab import odd_kick_response
+    assert odd_kick_response(write_window(tmp_path / "window.dat", swing)) == pytest.approx(swing, rel=1e-3)
+
+
+# trim post
+
+def write_trim_run(folder, raw):
+    for code in range(16):
+        (folder / f"trim_{code}.dat").write_text(
+            "v(vdd) trim_code irep_current supply temperature\n"
+            f"1.2 {code} {(17 + code) * 1.1e-6:.6e} 1.2 27\n")
+    (folder / "picked.raw").write_text(raw)
+
+
+def test_trim_post_reports_the_picked_reading(tmp_path):
+    write_trim_run(tmp_path, "Title: trim code\nVariables:\n\t0\tpicked\tnotype\nValues:\n 0\t9\n")
+    result = subprocess.run([sys.executable, "-m", "measure.trim", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert "irep_ua = 28.6000" in result.stdout
+
+
+@pytest.mark.parametrize("raw", ["", "Values:\n", "Values:\n 0\tnine\n"])
+def test_trim_post_fails_on_a_garbled_code(tmp_path, raw):
+    write_trim_run(tmp_path, raw)
+    result = subprocess.run([sys.executable, "-m", "measure.trim", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert " = " not in result.stdout

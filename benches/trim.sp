@@ -1,0 +1,18 @@
+* unawideband trim sweep
+.include $ROOT/circuits/lna.sp
+.include $ROOT/circuits/lna_coils.sp
+.include $ROOT/circuits/lna_package.sp
+.include $ROOT/benches/common.sp
+.param code = 8
+
+* supply and trim code
+vsupply vdd 0 {vdd}
+xtrim trim3 trim2 trim1 trim0 bench_trim code={code} level={vdd}
+
+* quiet source and load
+vsource drive 0 dc 0
+xsource drive rfin_p rfin_n 0 bench_source cm=0
+xdut rfin_p rfin_n rfout 0 vdd 0 trim3 trim2 trim1 trim0 irep lna
+rload rfout 0 50
+.include $ROOT/benches/trim.inc
+.end
