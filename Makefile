@@ -1,6 +1,7 @@
 # unawideband build
 
 CONFIG := signoff/unawideband.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := trim sparams noise psrr startup p1db cmstab
 PYTHON ?= python3
 
@@ -35,9 +36,13 @@ check:
 	$(PYTHON) -m pytest -v tests
 
 signoff:
-	signoff run $(CONFIG)
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

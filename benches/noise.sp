@@ -1,4 +1,8 @@
 * unawideband noise figure
+.include $ROOT/circuits/lna_stage1.sp
+.include $ROOT/circuits/lna_driver.sp
+.include $ROOT/circuits/lna_bias.sp
+.include $ROOT/circuits/lna_trim.sp
 .include $ROOT/circuits/lna.sp
 .include $ROOT/circuits/lna_coils.sp
 .include $ROOT/circuits/lna_package.sp
@@ -28,7 +32,7 @@ alter @r.xsource.rleg_n[dtemp] = 16.85 - circuit_temp
 
 * output noise and gain, 3.1 to 8 GHz
 noise v(rfout) vsource lin 50 3.1e9 8e9
-setplot noise1
+setplot previous
 wrdata noise.dat onoise_spectrum
 ac lin 50 3.1e9 8e9
 wrdata gain.dat v(rfout)
