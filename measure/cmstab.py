@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from measure.results import MeasurementError, main_guard, report
-from measure.startup import operating_point, window_ripple, window_traces
+from measure.window import operating_point, window_ripple, window_traces
 
 ODD_KICK = 40e-9
 RESPONSE_WINDOW = 10e-9
