@@ -42,6 +42,9 @@ let vds_msp = @n.xdut.xdriver.xmsp.nsg13_lv_nmos[vds]
 let vdsat_msp = @n.xdut.xdriver.xmsp.nsg13_lv_nmos[vdss]
 let vds_msn = @n.xdut.xdriver.xmsn.nsg13_lv_nmos[vds]
 let vdsat_msn = @n.xdut.xdriver.xmsn.nsg13_lv_nmos[vdss]
+let id_m1p = @n.xdut.xstage1.xm1p.nsg13_lv_nmos[ids]
+let id_m1n = @n.xdut.xstage1.xm1n.nsg13_lv_nmos[ids]
+wrdata current.dat id_m1p id_m1n
 wrdata headroom.dat vds_m1p vdsat_m1p vds_m1n vdsat_m1n vds_m2p vdsat_m2p vds_m2n vdsat_m2n vds_m3p vdsat_m3p vds_m3n vdsat_m3n vds_msp vdsat_msp vds_msn vdsat_msn
 
 * three-port S-parameters, 1 to 20 GHz

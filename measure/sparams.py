@@ -6,6 +6,7 @@ import numpy as np
 
 from measure import rf
 from measure.results import MeasurementError, main_guard, read_table, report
+from measure.sweep import picked_reading
 
 S_NAMES = [f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3)]
 STABILITY_BAND = (1.0e9, 20.0e9)
@@ -46,6 +47,12 @@ def headroom_figure(path):
     return margins[least], least
 
 
+def input_current(path):
+    """Mean drain current of the two M1 devices, in amperes."""
+    _, vectors = read_table(path, ["id_m1p", "id_m1n"])
+    return 0.5 * float(vectors["id_m1p"][0] + vectors["id_m1n"][0])
+
+
 def measure(folder):
     figures = sparameter_figures(os.path.join(folder, "sparams.dat"))
     headroom, device = headroom_figure(os.path.join(folder, "headroom.dat"))
@@ -53,6 +60,10 @@ def measure(folder):
     for name, value in figures.items():
         report(name, value)
     report("headroom_mv", headroom, digits=1)
+
+    # bias current of M1 against the replica that the trim reads
+    report("m1_ma", 1e3 * input_current(os.path.join(folder, "current.dat")))
+    report("irep_ua", 1e6 * picked_reading(folder)[1])
 
 
 if __name__ == "__main__":
