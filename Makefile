@@ -4,8 +4,10 @@ CONFIG := signoff/unawideband.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := trim sparams noise psrr startup p1db cmstab
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/lna_*.tcl)))
 
-.PHONY: all typical test check signoff study plots trim-table clean
+.PHONY: all typical test check layout signoff study plots trim-table clean
 
 all: typical
 
@@ -29,8 +31,19 @@ trim-table:
 plots:
 	$(PYTHON) doc/plots.py
 
+# drawn blocks, from their Magic scripts
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/layout/$* build/gds
+	@echo "drawing $*"
+	@cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; echo "no GDS for $*"; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
 # what CI runs
-test: check signoff
+test: check layout signoff
 
 check:
 	$(PYTHON) -m pytest -v tests
