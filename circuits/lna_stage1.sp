@@ -4,38 +4,43 @@
 + vdd vss
 
 * input dc blocks
-xcin_p rfin_p ap cap_cmim w=26u l=26u ; 1 pF, its reactance is part of the input match
-xcin_n rfin_n an cap_cmim w=26u l=26u ; 1 pF, its reactance is part of the input match
+xcin_p rfin_p ap cap_cmim w=22.3u l=22.3u ; 0.75 pF, its reactance sets the match at both band edges
+xcin_n rfin_n an cap_cmim w=22.3u l=22.3u ; 0.75 pF, its reactance sets the match at both band edges
 
 * input devices, gates on node A, sources on the transformer secondaries
 xm1p xp ap sp vss sg13_lv_nmos w=120u l=0.13u ng=24
-+ as=24.7p ad=22.8p ps=139.88u pd=129.12u ; 3.2 mA, 31 mS, about 17 mS of input conductance at n = 1.75
++ as=24.7p ad=22.8p ps=139.88u pd=129.12u ; 2.8 mA, 28 mS, about 16 mS of input conductance at n = 1.75
 xm1n xn an sn vss sg13_lv_nmos w=120u l=0.13u ng=24
-+ as=24.7p ad=22.8p ps=139.88u pd=129.12u ; 3.2 mA, 31 mS, about 17 mS of input conductance at n = 1.75
++ as=24.7p ad=22.8p ps=139.88u pd=129.12u ; 2.8 mA, 28 mS, about 16 mS of input conductance at n = 1.75
 
 * cascodes
 xm2p yp vcas xp vss sg13_lv_nmos w=100u l=0.13u ng=20
-+ as=20.9p ad=19p ps=118.36u pd=107.6u ; 2.9 mA, wide for a low VGS so node X clears M1's VDSAT at slow_hot
++ as=20.9p ad=19p ps=118.36u pd=107.6u ; 2.7 mA, wide for a low VGS so node X clears M1's VDSAT at slow_hot
 xm2n yn vcas xn vss sg13_lv_nmos w=100u l=0.13u ng=20
-+ as=20.9p ad=19p ps=118.36u pd=107.6u ; 2.9 mA, wide for a low VGS so node X clears M1's VDSAT at slow_hot
++ as=20.9p ad=19p ps=118.36u pd=107.6u ; 2.7 mA, wide for a low VGS so node X clears M1's VDSAT at slow_hot
 
 * noise-cancelling devices, sources on the filtered node VDD3
-xm3p xp gp vdd3 vdd3 sg13_lv_pmos w=60u l=0.13u ng=12
-+ as=13.3p ad=11.4p ps=75.32u pd=64.56u ; 0.3 mA, gm3 4 mS, its own noise sets the size
-xm3n xn gn vdd3 vdd3 sg13_lv_pmos w=60u l=0.13u ng=12
-+ as=13.3p ad=11.4p ps=75.32u pd=64.56u ; 0.3 mA, gm3 4 mS, its own noise sets the size
+* M3 is kept small. Its channel noise reaches node X undegenerated while its
+* path cancels only gm3 k Rs / n of M1's noise, so every larger M3 raised the
+* noise figure. A smaller one would need a CB no larger than its gate wiring.
+xm3p xp gp vdd3 vdd3 sg13_lv_pmos w=10u l=0.13u ng=2
++ as=3.8p ad=1.9p ps=21.52u pd=10.76u ; 60 uA, gm3 0.7 mS, two 5 um fingers
+xm3n xn gn vdd3 vdd3 sg13_lv_pmos w=10u l=0.13u ng=2
++ as=3.8p ad=1.9p ps=21.52u pd=10.76u ; 60 uA, gm3 0.7 mS, two 5 um fingers
 
 * couple node A to the M3 gates
-xcbp ap gp cap_cmim w=8.9u l=8.9u ; 120 fF, 2.8 Cgs3 with its 25 fF overlap
-xcbn an gn cap_cmim w=8.9u l=8.9u ; 120 fF, 2.8 Cgs3 with its 25 fF overlap
+xcbp ap gp cap_cmim w=3.6u l=3.6u ; 20 fF, 2.8 Cgs3 with its overlap
+xcbn an gn cap_cmim w=3.6u l=3.6u ; 20 fF, 2.8 Cgs3 with its overlap
 
 * bias the M3 gates from VB3
 xrb3p gp vb3 vss rppd w=1u l=24u b=0 ; 6.2 kohm, above 5 kohm at bcs
 xrb3n gn vb3 vss rppd w=1u l=24u b=0 ; 6.2 kohm, above 5 kohm at bcs
 
-* load resistors, in series with the load coils
-xrlp vdd rp vss rppd w=10u l=2.8u b=0 ; 80 ohm, 0.23 V drop at 2.9 mA
-xrln vdd rn vss rppd w=10u l=2.8u b=0 ; 80 ohm, 0.23 V drop at 2.9 mA
+* load resistors, two equal segments a half
+xrlp1 vdd rp vss rppd w=5u l=2.8u b=0 ; 160 ohm, 80 ohm with xrlp2, 0.22 V at 2.7 mA
+xrlp2 vdd rp vss rppd w=5u l=2.8u b=0 ; 160 ohm
+xrln1 vdd rn vss rppd w=5u l=2.8u b=0 ; 160 ohm, 80 ohm with xrln2, 0.22 V at 2.7 mA
+xrln2 vdd rn vss rppd w=5u l=2.8u b=0 ; 160 ohm
 
 * filter VDD3 against supply ripple
 xrf3 vdd vdd3 vss rppd w=10u l=0.88u b=0 ; 30 ohm, pole near 265 MHz
