@@ -16,10 +16,11 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* transconductance of M1 at the operating point
+* write gm and gate-source capacitance of M1, overlap included
 op
 let gm1 = @n.xdut.xstage1.xm1p.nsg13_lv_nmos[gm]
-wrdata gm1.dat gm1
+let cgs1 = @n.xdut.xstage1.xm1p.nsg13_lv_nmos[cgs] + @n.xdut.xstage1.xm1p.nsg13_lv_nmos[cgsol]
+wrdata gm1.dat gm1 cgs1
 
 * voltages on both sides of the input DC block
 ac lin 50 3.1e9 8e9
