@@ -65,7 +65,7 @@ kload lload_p lload_n {0.7/skin_core(l, l*coil_rdc)}
 * every coil of the amplifier
 .subckt lna_coils ap an sp sn vb1 rp rn yp yn dp dn out ref vdd vss
 
-* input transformers
+* input transformers, 1.75:1 in turns and 3.06:1 in inductance
 xin_p ap vb1 sp vss lna_input_transformer lp=3.5n n=1.75
 xin_n an vb1 sn vss lna_input_transformer lp=3.5n n=1.75
 

@@ -1,12 +1,12 @@
 Design notes
 ============
 
-These notes record how the first-cut circuits of release 0.1 were sized, the design failures met on the way with their cause and fix, and the runs that show the technique. Figures name the run that made them. ``signoff sim`` means ``signoff sim signoff/unawideband.toml BENCH --corner CORNER``, and ``make study`` runs benches/study/run.py at the typical corner. Unless a figure says otherwise, both were run at commit 564f771, whose circuits are those of this release. The figures under Design failures come from runs made while sizing, on the circuit as it stood then, and those runs are not kept as studies.
+These notes record how the first-cut circuits of release 0.1 were sized, the design failures met on the way with their cause and fix, and the runs that show the technique. Figures name the run that made them. ``signoff sim`` means ``signoff sim signoff/unawideband.toml BENCH --corner CORNER``, and ``make study`` runs benches/study/run.py, whose studies run at the typical corner unless they say otherwise. Unless a figure says otherwise, both were run at commit 564f771, whose circuits are those of this release. The figures under Design failures come from runs made while sizing, on the circuit as it stood then, and those runs are not kept as studies.
 
 Operating point
 ---------------
 
-At tt with code 8 and IREP open (``make study``, operating_point.sp):
+At tt with code 8 and IREP open (``make study``, operating_point.sp, commit 5616940):
 
 .. list-table::
    :header-rows: 1
@@ -17,22 +17,22 @@ At tt with code 8 and IREP open (``make study``, operating_point.sp):
      - gm
    * - M1
      - 120 um / 0.13 um, 24 fingers
-     - 3.24 mA
-     - 30.8 mS
+     - 2.78 mA
+     - 27.9 mS
    * - M2
      - 100 um / 0.13 um, 20 fingers
-     - 2.90 mA
-     - 26.5 mS
+     - 2.72 mA
+     - 25.2 mS
    * - M3
-     - 60 um / 0.13 um PMOS, 12 fingers
-     - 0.33 mA
-     - 4.3 mS
+     - 10 um / 0.13 um PMOS, 2 fingers
+     - 0.06 mA
+     - 0.75 mS
    * - Ms
      - 80 um / 0.13 um, 32 fingers
-     - 3.89 mA
-     - 29.3 mS
+     - 4.19 mA
+     - 30.6 mS
 
-The supply current is 14.6 mA, of which the bias and the DAC draw about 0.4 mA.
+The supply current is 14.3 mA, of which the bias and the DAC draw about 0.4 mA.
 
 Corner results
 --------------
@@ -113,33 +113,101 @@ Techniques shown by recorded runs
 Noise cancellation by M3
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make study`` (cancellation.sp) runs the noise bench twice. The second run holds both M3 gates to VDD3 with 100 pF, which removes the path through CB and leaves M3's bias and noise in place.
+M3 is a 10 um PMOS at 60 uA a half, which is far below the plan's 0.4 to 0.5 gm1, because at this kit's 0.13 um devices every M3 costs more noise than it cancels. ``make study`` (cancellation.sp, commit 5616940) runs the noise bench on copies of lna_stage1 in which only M3 changes. CB stays at 2.8 Cgs3 (2 fF per um of M3), and the reference is the same stage with M3, CB and Rb3 removed, so that M2 carries the whole of M1's current.
 
 .. list-table::
    :header-rows: 1
 
-   * - Case
+   * - M3
+     - I(M2)
+     - gm3
+     - gm3 k Rs / n
      - NF at 3.1 GHz
-     - NF at 5.5 GHz
      - NF at 8 GHz
+     - NF greatest
      - Spread
-   * - with the M3 path
-     - 3.35 dB
-     - 2.83 dB
-     - 3.33 dB
+     - Against removed
+   * - removed
+     - 2.77 mA
+     - 0
+     - 0
+     - 2.58 dB
+     - 2.78 dB
+     - 2.78 dB
      - 0.53 dB
-   * - M3 gates held to VDD3
-     - 3.68 dB
+     - 0
+   * - 5 um
+     - 2.75 mA
+     - 0.37 mS
+     - 0.7%
+     - 2.69 dB
+     - 2.89 dB
+     - 2.89 dB
+     - 0.54 dB
+     - +0.11 dB
+   * - 10 um, as built
+     - 2.72 mA
+     - 0.75 mS
+     - 1.5%
+     - 2.75 dB
+     - 2.96 dB
+     - 2.96 dB
+     - 0.55 dB
+     - +0.18 dB
+   * - 20 um
+     - 2.66 mA
+     - 1.49 mS
+     - 3.0%
+     - 2.85 dB
+     - 3.10 dB
+     - 3.10 dB
+     - 0.58 dB
+     - +0.32 dB
+   * - 40 um
+     - 2.55 mA
+     - 2.96 mS
+     - 5.9%
+     - 3.02 dB
+     - 3.34 dB
+     - 3.34 dB
+     - 0.63 dB
+     - +0.56 dB
+   * - 60 um, release 0.1
+     - 2.45 mA
+     - 4.42 mS
+     - 8.8%
      - 3.16 dB
-     - 3.62 dB
-     - 0.52 dB
+     - 3.55 dB
+     - 3.55 dB
+     - 0.67 dB
+     - +0.77 dB
+   * - 60 um, CB fed from the RFIN pad
+     - 2.45 mA
+     - 4.42 mS
+     -
+     - 3.25 dB
+     - 3.53 dB
+     - 3.53 dB
+     - 0.71 dB
+     - +0.75 dB
+   * - 60 um, CB fed from M1's source
+     - 2.45 mA
+     - 4.42 mS
+     -
+     - 3.54 dB
+     - 4.04 dB
+     - 4.04 dB
+     - 0.78 dB
+     - +1.26 dB
 
-M3 is smaller than the plan's 0.4 to 0.5 gm1. At gm3 = 0.41 gm1 (1.3 mA, 160 um) M3's own channel noise was 27% of the output noise at 8 GHz while M1's, already partly cancelled, was 4%, and the noise figure reached 5.3 dB. Hand-run sweeps of M3's width and current during sizing, with ideal bias voltages, gave the lowest noise figure with M3 nearly off. At 0.3 mA, gm3 is 0.14 gm1, and M3 still lowers the noise figure by 0.3 dB against the same device with its sensing path removed, because its current adds to M1's signal at node X. With CB at 340 fF the same comparison gave 0.6 to 0.9 dB, and CB was cut to 120 fF to keep it within 2 to 3 Cgs3. In the same sweeps, longer M3 channels (0.2 and 0.3 um) did not help, since the extra capacitance at node X raises M2's noise at 8 GHz.
+The net effect of M3 is a loss at every size and feed tried. Its path removes the fraction gm3 k Rs / n of M1's channel noise at node X, and full cancellation needs gm3 = n / (k Rs), about 50 mS, which is more than gm1. M3's own channel noise reaches node X undegenerated, while M1's is reduced by its source coil. In a hand-run breakdown of the output noise at tt on the circuit of commit 65af199, the 60 um M3 made 15 to 16% of it across the band against 6 to 9% for M1. Hand-run sweeps on the circuit of commit 65af199, whose greatest noise figure was 3.57 dB with the 60 um M3, did not change the sign either. M3 at 0.71 and 1.04 mA through an added VB3 sink read 3.90 and 4.16 dB, CB at 200 and 340 fF read 3.52 and 3.49 dB, and a 0.3 um channel read 3.40 dB, against 2.78 dB without M3. Feeding CB from the RFIN pad senses the same ratio of signal to M1 noise as node A, and M1's source carries M1's noise with the sign that adds at node X.
+
+M3 is kept because the specification names the cancelling stage, at the smallest size that still lays out as two 5 um fingers with a CB (20 fF) well above the wiring of its gate net. It costs 0.18 dB of greatest noise figure against the stage without it.
 
 Input conductance against the first-order formula
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make study`` (rezin.sp and rezin.py) takes the conductance of one half at node A from the current through the input DC block, and compares it with Re(Yin) = (k/n)(1 + k/n) gm1 / (1 + j w gm1 Ls (1 - k^2)) at the operating gm1 of 30.8 mS, k = 0.7, n = 1.75 and Ls = 1.14 nH.
+``make study`` (rezin.sp and rezin.py, commit 5616940) takes the conductance of one half at node A from the current through the input DC block. It compares it with the first-order Re(Yin) = (k/n)(1 + k/n) gm1 / (1 + j w gm1 Ls (1 - k^2)) and with the same network with Cgs1 added between gate and source. The operating gm1 is 27.9 mS and Cgs1, overlap included, is 95.0 fF, with k = 0.7. The turns ratio n is 1.75, so Ls = Lp / n^2 = 1.14 nH and the inductance ratio is 3.06:1.
 
 .. list-table::
    :header-rows: 1
@@ -147,17 +215,21 @@ Input conductance against the first-order formula
    * - Frequency
      - Simulated
      - Formula
+     - Formula with Cgs1
    * - 3.1 GHz
-     - 16.84 mS (59.4 ohm)
-     - 15.37 mS (65.1 ohm)
+     - 15.17 mS
+     - 14.21 mS
+     - 15.54 mS
    * - 5.2 GHz
-     - 17.29 mS (57.8 ohm)
-     - 12.83 mS (77.9 ohm)
+     - 15.96 mS
+     - 12.19 mS
+     - 15.37 mS
    * - 8.0 GHz
-     - 16.52 mS (60.5 ohm)
-     - 9.51 mS (105.2 ohm)
+     - 15.89 mS
+     - 9.37 mS
+     - 14.98 mS
 
-The formula holds at the bottom of the band. Above it the simulated conductance stays flat while the formula falls, because M3's path, the loss of Lp and the gate resistance of M1 add conductance that the formula leaves out.
+The first-order formula falls across the band while the simulated conductance stays flat. Cgs1 closes 5.6 of the 6.5 mS of that gap at 8 GHz. Its current also flows through the source coil, which adds a conductance that rises with frequency while the gm1 term falls. The 0.9 mS that is left is of the order of the loss conductance of Lp at 8 GHz, about 0.6 mS at Q = 10.
 
 Driver gm from the kit's device
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -167,7 +239,54 @@ Driver gm from the kit's device
 Supply filter of M3
 ~~~~~~~~~~~~~~~~~~~~
 
-``make study`` (supply_filter.sp) runs the psrr bench over the same 10 mismatch seeds as signoff at tt, once as built and once with VDD3 tied to VDD through 1 mohm. The least supply rejection is 35.81 dB filtered and 34.51 dB tied. With M3 at 0.3 mA the filter buys 1.3 dB, far less than the plan expected for a 1.3 mA M3.
+``make study`` (supply_filter.sp, commit 5616940) runs the psrr bench over the same 10 mismatch seeds as signoff at tt, once as built and once with VDD3 tied to VDD through 1 mohm. The least supply rejection is 36.40 dB filtered and 33.92 dB tied, so the filter still buys 2.5 dB with M3 at 60 uA.
+
+MIM corner by capacitor group
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make study`` (stage1_mim.sp, commit 5616940) runs the sparams deck at tt on copies of lna_stage1 and lna_driver in which the W and L of one group of cap_cmim are scaled by sqrt(1.1) or sqrt(0.9). This moves each group's area as the capacitor corner does. The copy also moves the small edge term by 5%, which the corner leaves alone. The whole capacitor corner moves S21 at 6.5 GHz by +1.225 and -1.089 dB from 18.31 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Content
+     - Area +10%
+     - Area -10%
+   * - xcin
+     - stage 1 input DC blocks, 0.75 pF
+     - -0.032 dB
+     - +0.032 dB
+   * - xcb
+     - stage 1 CB, 20 fF
+     - +0.004 dB
+     - -0.005 dB
+   * - xcf3, xcd1, xcdcas, xcd3
+     - stage 1 VDD3 filter and bias decoupling
+     - 0.000 dB
+     - 0.000 dB
+   * - xc4
+     - driver coupling capacitors
+     - +0.013 dB
+     - -0.015 dB
+   * - xcn
+     - driver neutralizing capacitors
+     - +0.860 dB
+     - -0.812 dB
+   * - xct
+     - balun primary tuning
+     - +0.215 dB
+     - -0.225 dB
+   * - xcs
+     - balun secondary tuning
+     - +0.119 dB
+     - -0.121 dB
+   * - xcdec, xcsup
+     - driver decoupling
+     - 0.000 dB
+     - 0.000 dB
+
+Stage 1 moves the gain by 0.03 dB at most. Its tuned nodes A and Y hold no MIM capacitance apart from CB, and the DC blocks mainly set the match. The neutralizing and balun tuning capacitors of the driver make almost all of the corner.
 
 Trim DAC range
 ~~~~~~~~~~~~~~~
@@ -200,6 +319,45 @@ Trim DAC range
 
 The steps follow (17 + code)/25 within 1.1%. IREP moves 0.6% over a 0 to 0.6 V tester voltage but 6% over 1.08 to 1.32 V, because the core's drain voltages follow VDD. A cascoded core is the likely fix and has not been tried.
 
+Trim code at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until the trim procedure exists, ``make study`` (stage1_picked_code.sp, commit 4f5e41c) applies its rule by hand. It reads IREP with the tester at 0.3 V at codes 0 to 15 and picks the code whose reading is nearest a typical die's at code 8, at the same temperature and supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Picked code
+     - M1 current
+   * - tt
+     - 8
+     - 2.78 mA
+   * - slow_cold
+     - 13
+     - 1.80 mA
+   * - slow_hot
+     - 13
+     - 3.16 mA
+   * - fast_cold
+     - 4
+     - 2.15 mA
+   * - ss, bcs, 1.08 V, -40 C
+     - 5
+     - 1.68 mA
+   * - ss, bcs, 1.08 V, 85 C
+     - 5
+     - 3.05 mA
+   * - ff, wcs, 1.32 V, -40 C
+     - 11
+     - 2.35 mA
+   * - ff, wcs, 1.32 V, 85 C
+     - 11
+     - 4.11 mA
+   * - ff, 1.08 V, 85 C
+     - 7
+     - 3.34 mA
+
 Design failures
 ---------------
 
@@ -207,7 +365,7 @@ Stage 1 gain fell across the band
    With Lk = 3.5 nH and RL = 111 ohm, the gain from node A to node Y fell from 6.3 at 4 GHz to 3.2 at 8 GHz, and S21 was 6.9 dB at 8 GHz. Node Y carried 230 fF. About 125 fF of it was the driver's input, mostly the Miller multiple of the 30 fF gate-drain overlap of each Ms. Cross-coupled 31 fF capacitors now cancel that overlap. Stage 1 peaks near 4 GHz on a larger Lk and the balun peaks the driver near 8 GHz, so the two stages are staggered.
 
 Noise figure above 5 dB at 8 GHz
-   The first cut read 5.3 dB at 8 GHz and a spread of 1.1 dB at tt. M3 (27%) and M2 (21%) dominated the output noise at 8 GHz. M3 was cut to 0.3 mA, M1 narrowed to 120 um to shrink node X, and M2 carries the current that M3 gave up. The noise figure is now 3.35 dB greatest with a 0.53 dB spread.
+   The first cut read 5.3 dB at 8 GHz and a spread of 1.1 dB at tt. M3 (27%) and M2 (21%) dominated the output noise at 8 GHz. M3 was cut to 0.3 mA, M1 narrowed to 120 um to shrink node X, and M2 took the current that M3 gave up. The noise figure became 3.35 dB greatest with a 0.53 dB spread, on the flat coil loss of that time.
 
 Input match at -8.8 dB
    With n = 1.6 and a 3 pF DC block, Sdd11 reached -8.8 dB at 8 GHz. n = 1.75 and a 1 pF block, whose reactance is now part of the match, gave -12.2 dB, and -11.5 dB once CB was cut to 120 fF.
@@ -217,12 +375,19 @@ Common-mode oscillation at 4.3 GHz
 
 M1 in triode at slow_hot
    With the bias first sized, M1 had 9 mV of VDS - VDSAT at slow_hot. VCAS there sits one saturation voltage of its PMOS source below VDD, so node X could not rise. M2 was widened to 100 um to lower its VGS, and the resistor that sets the X level in the VCAS replica was raised to 6.5 kohm. The least headroom is now 66.7 mV at slow_hot.
+   Once the bond wires carried their DC resistance in place of the flat loss, the die rail no longer lost 0.12 V. At the code that the trim rule picks at each corner and crossing (``make study``, stage1_picked_code.sp) the least headroom is 99.5 mV, on M1 at ss, bcs, 1.08 V, 85 C and code 5 (``signoff sim benches/study/crossings.toml sparams --corner ss_bcs_hot --at code=5``, commit 4f5e41c).
 
 Bias mirror errors
    NMOS mirrors of l = 1 um put the PMOS reference 19% high and the VB3 sink 10% high, because the output current of sg13_lv rises 15 to 35% between 0.3 and 1.0 V of drain voltage at these densities. The mirrors are now l = 2 um and cascoded from the core diode. The Ms and M1 replicas sit at other drain voltages than the devices they bias, which put Ms 16% high and M1 9% low, so their replica currents were scaled by hand.
 
 CB above the review's range
-   CB was first 340 fF, chosen for the noise figure, which is 7.5 times M3's 45 fF of gate capacitance and well outside the 2 to 3 Cgs3 that the review set for the input match. It is now 120 fF (2.8 Cgs3 with the 25 fF gate-source overlap). The noise figure rose by 0.09 dB and Sdd11 by 0.7 dB at tt.
+   CB was first 340 fF, chosen for the noise figure, which is 7.5 times M3's 45 fF of gate capacitance and well outside the 2 to 3 Cgs3 that the review set for the input match. It was cut to 120 fF (2.8 Cgs3 with the 25 fF gate-source overlap). The noise figure rose by 0.09 dB and Sdd11 by 0.7 dB at tt.
+
+M3 cost more noise than it cancelled
+   The 60 um M3 of release 0.1 reads 3.55 dB greatest noise figure with a 0.67 dB spread, against 2.78 dB and 0.53 dB for the same stage with M3 removed (``make study``, cancellation.sp, commit 5616940). Its path cancels only gm3 k Rs / n of M1's noise, 8.8% at that size, while its own noise reaches node X undegenerated. M3 is now 10 um, which costs 0.18 dB against the stage without it.
+
+Input match lost its 8 GHz margin with the smaller M3
+   CB in series with Cgs3 had added about 30 fF at node A, and without it Sdd11 at tt rose from -12.8 to -10.9 dB at 8 GHz, where the input turns inductive against the bond wires. The input DC blocks were cut from 1 pF to 0.75 pF, whose extra reactance holds -12.5 dB at tt and -10.1 dB at ff, wcs, 1.32 V, 85 C with code 11 (``signoff sim``, and ``signoff sim benches/study/crossings.toml sparams --corner ff_wcs_hot --at code=11``, commit 4f5e41c).
 
 Start-up device not fully off
    The start-up device conducted 0.58 uA in normal running because the weak pull-down took all of the 1 uA sense current. A 0.15/60 um pull-down and a larger sense device put its gate within 10 mV of VDD, and it now draws under 0.2 nA.
@@ -253,12 +418,12 @@ Departures from the plan
      - Reason
    * - gm3
      - 0.4 to 0.5 gm1
-     - 0.14 gm1
-     - M3's own noise outweighs what it cancels on this kit
+     - 0.03 gm1 (10 um, 60 uA)
+     - every M3 size and feed tried raised the noise figure against the stage without M3
    * - RL
      - 100 to 120 ohm
-     - 80 ohm
-     - M2 carries 2.9 mA, and the drop must fit slow_hot
+     - 80 ohm, two equal segments a half
+     - M2 carries 2.7 mA, and the drop must fit slow_hot
    * - Lk
      - 3 to 4 nH
      - 7.5 nH a half, coupled pair
