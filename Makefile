@@ -16,7 +16,7 @@ typical:
 	done
 	@$(PYTHON) -m measure.table build/signoff
 
-# design studies at the typical corner, outside CI
+# design studies, outside CI
 study:
 	$(PYTHON) benches/study/run.py
 

@@ -1,4 +1,4 @@
-"""Run the design studies at the typical corner and print their results."""
+"""Run the design studies and print their results."""
 
 import math
 import os
