@@ -5,7 +5,6 @@ import os
 import shutil
 import subprocess
 import sys
-import tomllib
 
 import stage1_variants
 
@@ -186,38 +185,6 @@ def study_supply_filter(build):
         print(f"{case:9s} least {min(least):6.2f} dB, greatest {max(least):6.2f} dB")
 
 
-def study_picked_code(build):
-    print("code that the trim rule picks at each corner: IREP nearest the typical die's at code 8", flush=True)
-    corners = []
-    for config in (os.path.join(ROOT, "signoff", "unawideband.limits.toml"), os.path.join(STUDY, "crossings.toml")):
-        with open(config, "rb") as handle:
-            corners += tomllib.load(handle)["corner"]
-    print("corner        target_ua  code_0_ua  code_15_ua  picked  m1_ma")
-    for corner in corners:
-        libraries = [f".lib cornerMOSlv.lib mos_{corner['process']}",
-                     f".lib cornerRES.lib res_{corner.get('res', 'typ')}",
-                     f".lib cornerCAP.lib cap_{corner.get('cap', 'typ')}"]
-        conditions = dict(temp=corner["temp"], vdd=corner["vdd"])
-        typical = code_readings(os.path.join(build, "picked_code", f"{corner['name']}_typical"), TYPICAL, conditions)
-        readings = code_readings(os.path.join(build, "picked_code", corner["name"]), libraries, conditions)
-        target = typical[8][0]
-        picked = min(readings, key=lambda code: abs(readings[code][0] - target))
-        print(f"{corner['name']:12s} {target:10.2f} {readings[0][0]:10.2f} {readings[15][0]:11.2f}"
-              f"  {picked:6d} {readings[picked][1]:6.2f}", flush=True)
-
-
-def code_readings(folder, libraries, conditions):
-    output = deck("stage1_picked_code", folder, libraries, (), conditions["temp"], conditions["vdd"])
-    readings = {}
-    for line in table_lines(output):
-        fields = line.split()
-        if len(fields) == 3 and fields[0].isdigit():
-            readings[int(fields[0])] = (float(fields[1]), float(fields[2]))
-    if sorted(readings) != list(range(16)):
-        raise StudyError(f"{folder}: the code sweep did not print all 16 codes")
-    return readings
-
-
 def study_trim_range(build):
     print("trim DAC codes and the IREP replica", flush=True)
     print("\n".join(table_lines(deck("trim_range", os.path.join(build, "trim_range")))))
@@ -226,7 +193,7 @@ def study_trim_range(build):
 def main():
     build = os.path.join(ROOT, "build", "study")
     studies = [study_operating_point, study_gmid, study_cancellation, study_rezin, study_mim_groups,
-               study_supply_filter, study_trim_range, study_picked_code]
+               study_supply_filter, study_trim_range]
     chosen = sys.argv[1:]
     unknown = [name for name in chosen if f"study_{name}" not in [study.__name__ for study in studies]]
     if unknown:
