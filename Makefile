@@ -7,7 +7,7 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/lna_*.tcl)))
 
-.PHONY: all typical test check layout signoff study plots trim-table clean
+.PHONY: all typical test check layout signoff study crossings decomposition mismatch plots trim-table clean
 
 all: typical
 
@@ -22,6 +22,10 @@ typical:
 # design studies, outside CI
 study:
 	$(PYTHON) benches/study/run.py
+
+# recorded runs outside CI: crossings, gain terms, mismatch at tt
+crossings decomposition mismatch:
+	$(PYTHON) benches/study/records.py $@
 
 # target table of the trim procedure, committed with its generator
 trim-table:
