@@ -1,18 +1,34 @@
 """Run the design studies at the typical corner and print their results."""
 
+import math
 import os
+import re
 import shutil
 import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 STUDY = os.path.join(ROOT, "benches", "study")
+sys.path.insert(0, ROOT)
+from measure.sparams import sparameter_figures  # noqa: E402
+
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 TYPICAL = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ"]
 MISMATCH = [".lib cornerMOSlv.lib mos_tt_mismatch", ".lib cornerRES.lib res_typ_mismatch",
             ".lib cornerCAP.lib cap_typ_mismatch"]
 SAMPLES = 10
 TIME_LIMIT = 600
+
+# driver MIM groups and the area factor of each capacitor corner
+CAP_CORNERS = {"cap_wcs": 1.1, "cap_bcs": 0.9}
+DRIVER_GROUPS = {
+    "C4 coupling": ["xc4p", "xc4n"],
+    "VB4 decoupling": ["xcdec"],
+    "neutralization": ["xcnp", "xcnn"],
+    "primary tuning": ["xctp", "xctn"],
+    "secondary tuning": ["xcs"],
+    "supply bank": ["xcsup1", "xcsup2", "xcsup3", "xcsup4"],
+}
 
 
 class StudyError(Exception):
@@ -47,6 +63,35 @@ def run(command, folder, log):
 def deck(name, folder, libraries=TYPICAL, params=()):
     prepare(folder, libraries, params)
     return run(["ngspice", "-b", os.path.join(STUDY, f"{name}.sp")], folder, "ngspice.log")
+
+
+def scaled_driver(folder, instances, factor):
+    """Copy lna_driver.sp into a run folder with the named capacitors' area scaled by factor."""
+    side = math.sqrt(factor)
+    found = set()
+    lines = []
+    with open(os.path.join(ROOT, "circuits", "lna_driver.sp")) as handle:
+        for line in handle:
+            name = line.split()[0].lower() if line.strip() else ""
+            if name in instances and "cap_cmim" in line:
+                found.add(name)
+                line = re.sub(r"\b([wl])=([0-9.]+)u",
+                              lambda match: f"{match.group(1)}={float(match.group(2)) * side:.6g}u", line)
+            lines.append(line)
+    missing = set(instances) - found
+    if missing:
+        raise StudyError(f"lna_driver.sp has no cap_cmim named {', '.join(sorted(missing))}")
+    with open(os.path.join(folder, "scaled_driver.sp"), "w") as handle:
+        handle.writelines(lines)
+
+
+def driver_gain(folder, libraries, instances=(), factor=1.0):
+    """S21 at 6.5 GHz and least B1f of the amplifier with one driver group scaled."""
+    prepare(folder, libraries)
+    scaled_driver(folder, instances, factor)
+    run(["ngspice", "-b", os.path.join(STUDY, "driver_mim.sp")], folder, "ngspice.log")
+    figures = sparameter_figures(os.path.join(folder, "sparams.dat"))
+    return figures["s21_6g5_db"], figures["b1f_min"]
 
 
 def table_lines(output):
@@ -106,9 +151,42 @@ def study_trim_range(build):
     print("\n".join(table_lines(deck("trim_range", os.path.join(build, "trim_range")))))
 
 
+def study_driver_mim(build):
+    print("S21 at 6.5 GHz with the MIM of one driver group moved by +10% and -10%", flush=True)
+    base, _ = driver_gain(os.path.join(build, "driver_mim", "typical"), TYPICAL)
+    print(f"{'group':18s} {'+10% dB':>8s} {'-10% dB':>8s}")
+    groups = dict(DRIVER_GROUPS)
+    groups["every driver MIM"] = [name for names in DRIVER_GROUPS.values() for name in names]
+    for group, instances in groups.items():
+        moves = []
+        for corner, factor in CAP_CORNERS.items():
+            folder = os.path.join(build, "driver_mim", f"{group.replace(' ', '_')}_{corner}")
+            gain, _ = driver_gain(folder, TYPICAL, instances, factor)
+            moves.append(gain - base)
+        print(f"{group:18s} {moves[0]:+8.3f} {moves[1]:+8.3f}", flush=True)
+    moves = []
+    for corner in CAP_CORNERS:
+        libraries = [line.replace("cap_typ", corner) for line in TYPICAL]
+        gain, _ = driver_gain(os.path.join(build, "driver_mim", f"amplifier_{corner}"), libraries)
+        moves.append(gain - base)
+    print(f"{'whole MIM corner':18s} {moves[0]:+8.3f} {moves[1]:+8.3f}")
+    print(f"typical S21 at 6.5 GHz {base:.2f} dB")
+
+
 def main():
     build = os.path.join(ROOT, "build", "study")
-    studies = [study_operating_point, study_gmid, study_cancellation, study_rezin, study_supply_filter, study_trim_range]
+    studies = [study_operating_point, study_gmid, study_cancellation, study_rezin, study_supply_filter,
+               study_trim_range, study_driver_mim]
+
+    # run only the studies named on the command line, if any
+    chosen = [f"study_{name}" for name in sys.argv[1:]]
+    unknown = set(chosen) - {study.__name__ for study in studies}
+    if unknown:
+        print(f"no such study: {', '.join(sorted(name[len('study_'):] for name in unknown))}")
+        sys.exit(2)
+    if chosen:
+        studies = [study for study in studies if study.__name__ in chosen]
+
     failed = []
     for study in studies:
         try:
