@@ -37,7 +37,7 @@ kin lpri lsec {0.7/skin_core(lp, lp*coil_rdc)}
 
 * output balun, centre-tapped primary, 1:1
 * lsec equals the whole primary, 2 lhalf (1 + 0.7), for a 1:1 ratio.
-.subckt lna_balun dp dn ct out ref lhalf=2.6n lsec=8.84n
+.subckt lna_balun dp dn ct out ref lhalf=3.4n lsec=11.56n
 lpri_p dp p_mid {lhalf*skin_core(lhalf, lhalf*coil_rdc)}
 xpri_p p_mid ct lna_skin l={lhalf} rdc={lhalf*coil_rdc}
 lpri_n ct n_mid {lhalf*skin_core(lhalf, lhalf*coil_rdc)}
@@ -72,6 +72,9 @@ xin_n an vb1 sn vss lna_input_transformer lp=3.5n n=1.75
 * stage 1 load coils, 7.5 nH a half for the differential signal
 xlk rp yp rn yn lna_load_pair l=4.4n
 
-* output balun
-xbalun dp dn vdd out ref lna_balun lhalf=2.6n lsec=8.84n
+* output balun, tuned by the drain and pad capacitance alone
+* No MIM capacitor tunes the primary or the secondary, because a MIM share
+* on a tuned node moves the gain with the MIM corner, which the trim cannot
+* see. lhalf is set for the greatest S21 at 8 GHz.
+xbalun dp dn vdd out ref lna_balun lhalf=3.4n lsec=11.56n
 .ends lna_coils

@@ -24,10 +24,6 @@ CAP_CORNERS = {"cap_wcs": 1.1, "cap_bcs": 0.9}
 DRIVER_GROUPS = {
     "C4 coupling": ["xc4p", "xc4n"],
     "VB4 decoupling": ["xcdec"],
-    "neutralization": ["xcnp", "xcnn"],
-    "primary tuning": ["xctp", "xctn"],
-    "secondary tuning": ["xcs"],
-    "supply bank": ["xcsup1", "xcsup2", "xcsup3", "xcsup4"],
 }
 
 
