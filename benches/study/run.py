@@ -1,4 +1,4 @@
-"""Run the design studies at the typical corner and print their results."""
+"""Run the design studies and print their results."""
 
 import math
 import os
@@ -7,10 +7,13 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 STUDY = os.path.join(ROOT, "benches", "study")
 sys.path.insert(0, ROOT)
 from measure.sparams import sparameter_figures  # noqa: E402
+from measure.startup import window_traces  # noqa: E402
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 TYPICAL = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ"]
@@ -26,17 +29,29 @@ DRIVER_GROUPS = {
     "VB4 decoupling": ["xcdec"],
 }
 
+# the four signoff corners, for the stability study
+SLOW = [".lib cornerMOSlv.lib mos_ss", ".lib cornerRES.lib res_wcs", ".lib cornerCAP.lib cap_wcs"]
+FAST = [".lib cornerMOSlv.lib mos_ff", ".lib cornerRES.lib res_bcs", ".lib cornerCAP.lib cap_bcs"]
+CORNERS = {
+    "tt": (TYPICAL, 27, 1.2),
+    "slow_cold": (SLOW, -40, 1.08),
+    "slow_hot": (SLOW, 85, 1.08),
+    "fast_cold": (FAST, -40, 1.32),
+}
+SOURCE_CASES = {0: "25 ohm", 1: "shorted", 2: "open"}
+KICK_TIME = 20e-9
+
 
 class StudyError(Exception):
     """A study deck or its script did not run to the end."""
 
 
-def prepare(folder, libraries, params=()):
+def prepare(folder, libraries, params=(), temperature=27, supply=1.2):
     """Fresh run folder with the kit's ngspice set-up and a corner file."""
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     shutil.copy(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit"), folder)
-    lines = list(libraries) + [".temp 27", ".param vdd = 1.2"] + list(params)
+    lines = list(libraries) + [f".temp {temperature}", f".param vdd = {supply}"] + list(params)
     with open(os.path.join(folder, "corner.inc"), "w") as handle:
         handle.write("* corner of a study run\n" + "\n".join(lines) + "\n")
 
@@ -56,8 +71,8 @@ def run(command, folder, log):
     return result.stdout
 
 
-def deck(name, folder, libraries=TYPICAL, params=()):
-    prepare(folder, libraries, params)
+def deck(name, folder, libraries=TYPICAL, params=(), temperature=27, supply=1.2):
+    prepare(folder, libraries, params, temperature, supply)
     return run(["ngspice", "-b", os.path.join(STUDY, f"{name}.sp")], folder, "ngspice.log")
 
 
@@ -82,12 +97,11 @@ def scaled_driver(folder, instances, factor):
 
 
 def driver_gain(folder, libraries, instances=(), factor=1.0):
-    """S21 at 6.5 GHz and least B1f of the amplifier with one driver group scaled."""
+    """S21 at 6.5 GHz of the amplifier with one driver group scaled."""
     prepare(folder, libraries)
     scaled_driver(folder, instances, factor)
     run(["ngspice", "-b", os.path.join(STUDY, "driver_mim.sp")], folder, "ngspice.log")
-    figures = sparameter_figures(os.path.join(folder, "sparams.dat"))
-    return figures["s21_6g5_db"], figures["b1f_min"]
+    return sparameter_figures(os.path.join(folder, "sparams.dat"))["s21_6g5_db"]
 
 
 def table_lines(output):
@@ -149,7 +163,7 @@ def study_trim_range(build):
 
 def study_driver_mim(build):
     print("S21 at 6.5 GHz with the MIM of one driver group moved by +10% and -10%", flush=True)
-    base, _ = driver_gain(os.path.join(build, "driver_mim", "typical"), TYPICAL)
+    base = driver_gain(os.path.join(build, "driver_mim", "typical"), TYPICAL)
     print(f"{'group':18s} {'+10% dB':>8s} {'-10% dB':>8s}")
     groups = dict(DRIVER_GROUPS)
     groups["every driver MIM"] = [name for names in DRIVER_GROUPS.values() for name in names]
@@ -157,22 +171,44 @@ def study_driver_mim(build):
         moves = []
         for corner, factor in CAP_CORNERS.items():
             folder = os.path.join(build, "driver_mim", f"{group.replace(' ', '_')}_{corner}")
-            gain, _ = driver_gain(folder, TYPICAL, instances, factor)
+            gain = driver_gain(folder, TYPICAL, instances, factor)
             moves.append(gain - base)
         print(f"{group:18s} {moves[0]:+8.3f} {moves[1]:+8.3f}", flush=True)
     moves = []
     for corner in CAP_CORNERS:
         libraries = [line.replace("cap_typ", corner) for line in TYPICAL]
-        gain, _ = driver_gain(os.path.join(build, "driver_mim", f"amplifier_{corner}"), libraries)
+        gain = driver_gain(os.path.join(build, "driver_mim", f"amplifier_{corner}"), libraries)
         moves.append(gain - base)
     print(f"{'whole MIM corner':18s} {moves[0]:+8.3f} {moves[1]:+8.3f}")
     print(f"typical S21 at 6.5 GHz {base:.2f} dB")
 
 
+def study_driver_stability(build):
+    print("deviation at RFOUT and node Y 2 to 5 ns after a kick, and the ripple row's 120 to 150 ns", flush=True)
+    print(f"{'corner':10s} {'kick':7s} " + " ".join(f"{name + ' uV, mV':>16s}" for name in SOURCE_CASES.values()))
+    for corner, (libraries, temperature, supply) in CORNERS.items():
+        for odd, kick in ((0, "supply"), (1, "odd")):
+            cells = []
+            for source in SOURCE_CASES:
+                folder = os.path.join(build, "driver_stability", f"{corner}_{kick}_{source}")
+                deck("driver_cmstab", folder, libraries, [f".param source_cm = {source}", f".param odd = {odd}"],
+                     temperature, supply)
+                output = run([sys.executable, "-m", "measure.cmstab", folder], folder, "post.log")
+                values = [float(line.split("=")[1]) for line in output.splitlines()
+                          if line.startswith("ripple_cm_mv")]
+                if len(values) != 1:
+                    raise StudyError(f"{folder}: no ripple_cm_mv in the post output")
+                time, traces, _ = window_traces(os.path.join(folder, "window.dat"))
+                early = (time >= KICK_TIME + 2e-9) & (time <= KICK_TIME + 5e-9)
+                ring = max(float(np.max(np.abs(trace[early] - np.mean(trace[early])))) for trace in traces)
+                cells.append(f"{1e6 * ring:8.2f}, {values[0]:.3f}")
+            print(f"{corner:10s} {kick:7s} " + " ".join(f"{cell:>16s}" for cell in cells), flush=True)
+
+
 def main():
     build = os.path.join(ROOT, "build", "study")
     studies = [study_operating_point, study_gmid, study_cancellation, study_rezin, study_supply_filter,
-               study_trim_range, study_driver_mim]
+               study_trim_range, study_driver_mim, study_driver_stability]
 
     # run only the studies named on the command line, if any
     chosen = [f"study_{name}" for name in sys.argv[1:]]
