@@ -31,8 +31,6 @@ cwire_rp rp vss_die 10f
 cwire_rn rn vss_die 10f
 cwire_yp yp vss_die 25f
 cwire_yn yn vss_die 25f
-cwire_dp dp vss_die 30f
-cwire_dn dn vss_die 30f
 cwire_vb1 vb1 vss_die 20f
 cwire_vcas vcas vss_die 10f
 cwire_vb3 vb3 vss_die 10f
