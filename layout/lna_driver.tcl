@@ -182,7 +182,7 @@ place $c4_x $cap_y sg13g2::cap_cmim c4p w 30 l 30
 place [expr {$c4_x + $pitch}] [expr {$height - $cap_top}] sg13g2::cap_cmim c4n w 30 l 30
 
 # Drop the gate straps to the bottom plates
-foreach {net x y_strap flip} [list gp [gate_x 95] [expr {$y0 - 0.50}] 0 gn [gate_x 96] [expr {$y0 + 3.00}] 1] {
+foreach {x y_strap flip} [list [gate_x 95] [expr {$y0 - 0.50}] 0 [gate_x 96] [expr {$y0 + 3.00}] 1] {
     set y1 [expr {$cap_top + 0.4}]
     set y2 [expr {$cap_top + 1.7}]
     if {$flip} {
