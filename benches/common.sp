@@ -37,3 +37,24 @@ rdrive2 bit2 trim2 1k
 rdrive1 bit1 trim1 1k
 rdrive0 bit0 trim0 1k
 .ends bench_trim
+
+* copy of a device at the terminal voltages of the one it reads
+* Extraction renames the devices of a drawn block, so the benches read the
+* saturation margin and current of a device from a copy of the same size
+* whose terminals follow the original's nets. The copy loads no net. Its
+* junctions are left out, since only its DC operating point is read.
+.subckt probe_nmos drain gate source bulk w=1u l=0.13u ng=1
+edrain copy_drain 0 drain 0 1
+egate copy_gate 0 gate 0 1
+esource copy_source 0 source 0 1
+ebulk copy_bulk 0 bulk 0 1
+xcopy copy_drain copy_gate copy_source copy_bulk sg13_lv_nmos w={w} l={l} ng={ng}
+.ends probe_nmos
+
+.subckt probe_pmos drain gate source bulk w=1u l=0.13u ng=1
+edrain copy_drain 0 drain 0 1
+egate copy_gate 0 gate 0 1
+esource copy_source 0 source 0 1
+ebulk copy_bulk 0 bulk 0 1
+xcopy copy_drain copy_gate copy_source copy_bulk sg13_lv_pmos w={w} l={l} ng={ng}
+.ends probe_pmos
