@@ -3,20 +3,20 @@
 .subckt lna_trim vdd vss trim3 trim2 trim1 trim0 vbp itrim
 
 * fixed units
-xmfix fix vbp vdd vdd sg13_lv_pmos w=34u l=2u ng=17
-+ as=6.76p ad=6.76p ps=42.76u pd=42.76u ; 17 units of 1 uA
+xmfix fix vbp vdd vdd sg13_lv_pmos w=136u l=4u ng=17
++ as=27.04p ad=27.04p ps=150.76u pd=150.76u ; 17 units of 1.18 uA, the master unit at L = 4 um
 xmfixc itrim vss fix vdd sg13_lv_pmos w=17u l=0.5u ng=1
 + as=5.78p ad=5.78p ps=34.68u pd=34.68u ; always on, gives the fixed units the switched cells' drain voltage
 
 * switched units
-xmcell3 cell3 vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=8
-+ as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 8 units
-xmcell2 cell2 vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=4
-+ as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 4 units
-xmcell1 cell1 vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 2 units
-xmcell0 cell0 vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1 unit
+xmcell3 cell3 vbp vdd vdd sg13_lv_pmos w=64u l=4u ng=8
++ as=14.56p ad=12.16p ps=83.64u pd=67.04u ; 8 units
+xmcell2 cell2 vbp vdd vdd sg13_lv_pmos w=32u l=4u ng=4
++ as=8.48p ad=6.08p ps=50.12u pd=33.52u ; 4 units
+xmcell1 cell1 vbp vdd vdd sg13_lv_pmos w=16u l=4u ng=2
++ as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 2 units
+xmcell0 cell0 vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=1
++ as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 1 unit
 
 * steer each cell to itrim or to vss
 xmon3 itrim low3 cell3 vdd sg13_lv_pmos w=8u l=0.5u ng=1
