@@ -28,7 +28,7 @@ xmstartc vnc kick vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 xmsense kick vbp vdd vdd sg13_lv_pmos w=24u l=4u ng=3
 + as=5.76p ad=5.76p ps=33.44u pd=33.44u ; three master units, 3.5 uA when saturated
 xmpull kick vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1
-+ as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.6 to 1.6 uA, so kick stays low until the master current is near a third of its value
++ as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.7 to 2.1 uA over the corners, a third to two thirds of what xmsense can give
 
 * VSG/R share
 xmncc ctat vnc ncd vss sg13_lv_nmos w=256u l=1u ng=16
@@ -46,11 +46,11 @@ xrv vdd ctat vss rppd w=1u l=150u b=0 ; 39 kohm, 11.7 uA of VSG/R at tt
 xmnmc vbp vnc nmd vss sg13_lv_nmos w=288u l=1u ng=18
 + as=59.52p ad=54.72p ps=327.44u pd=294.84u ; cascode, vbp follows VDD
 xmnm nmd core vss vss sg13_lv_nmos w=72u l=4u ng=18
-+ as=14.88p ad=13.68p ps=87.44u pd=78.84u ; 43 uA, nine times the core
++ as=14.88p ad=13.68p ps=87.44u pd=78.84u ; 42 uA, nine times the core
 xmpc vbp ctat vdd vdd sg13_lv_pmos w=160u l=4u ng=40
 + as=31.6p ad=30.4p ps=183.8u pd=175.2u ; copies xmdp, 26 uA
 xmpm vbp vbp vdd vdd sg13_lv_pmos w=112u l=4u ng=14
-+ as=23.68p ad=21.28p ps=133.92u pd=117.32u ; 16.5 uA at tt, fourteen units for the DAC to copy
++ as=23.68p ad=21.28p ps=133.92u pd=117.32u ; 16.4 uA at tt, fourteen units for the DAC to copy
 
 * cascode gates
 * Each gate is a diode over a resistor, fed from the core, so that the
@@ -64,16 +64,16 @@ xrnc rnc vss vss rppd w=1u l=100u b=0 ; 26 kohm
 xmfpc vpc core vss vss sg13_lv_nmos w=4u l=4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2.5 uA, half the core
 xmlpc vpc vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1
-+ as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.8 uA at tt, flows with the core off
++ as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.9 uA at tt, flows with the core off
 xmvpc vpc vpc rpc vdd sg13_lv_pmos w=40u l=1u ng=10
-+ as=8.8p ad=7.6p ps=52.4u pd=43.8u ; vpc near 0.82 V below VDD at tt
-xrpc vdd rpc vss rppd w=1u l=480u b=0 ; 125 kohm
++ as=8.8p ad=7.6p ps=52.4u pd=43.8u ; vpc near 0.74 V below VDD at tt
+xrpc vdd rpc vss rppd w=1u l=380u b=0 ; 99 kohm
 
 * trimmed current
 xmtrimc itrim vnc ntrim vss sg13_lv_nmos w=512u l=1u ng=16
 + as=106.88p ad=97.28p ps=582.68u pd=518.08u ; twice the output cascodes, so ntrim matches their sources
 xmtrim ntrim itrim vss vss sg13_lv_nmos w=64u l=4u ng=16
-+ as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 29.6 uA at code 8, sixteen units
++ as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 29.5 uA at code 8, sixteen units
 xmsinkp midp itrim vss vss sg13_lv_nmos w=64u l=4u ng=16
 + as=13.36p ad=12.16p ps=78.68u pd=70.08u ; copies itrim to the PMOS reference
 xmsinkcp pref vnc midp vss sg13_lv_nmos w=256u l=1u ng=16
@@ -82,14 +82,14 @@ xmsinkv midv itrim vss vss sg13_lv_nmos w=16u l=4u ng=4
 + as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 7.4 uA for the VCAS reference
 xmsinkcv prefc vnc midv vss sg13_lv_nmos w=64u l=1u ng=4
 + as=16.96p ad=12.16p ps=98.12u pd=65.52u ; cascode
-xmsink3 vb3 itrim vss vss sg13_lv_nmos w=60u l=4u ng=15
-+ as=12p ad=12p ps=70u pd=70u ; 15 units, 31 uA, M3 at 0.47 mA, no room for a cascode under vb3
+xmsink3 vb3 itrim vss vss sg13_lv_nmos w=44u l=4u ng=11
++ as=8.96p ad=8.96p ps=52.48u pd=52.48u ; 11 units, 23 uA, M3 at 0.36 mA, no room for a cascode under vb3
 xmsinkg pcas itrim vss vss sg13_lv_nmos w=16u l=4u ng=4
 + as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 7.9 uA for the IREP cascode gate
 
 * PMOS references
 xmpref pref pref vdd vdd sg13_lv_pmos w=96u l=2u ng=16
-+ as=20.04p ad=18.24p ps=114.68u pd=102.08u ; 29.7 uA, sixteen units
++ as=20.04p ad=18.24p ps=114.68u pd=102.08u ; 29.5 uA, sixteen units
 xmprefc prefc prefc vdd vdd sg13_lv_pmos w=128u l=1u ng=32
 + as=25.52p ad=24.32p ps=148.76u pd=140.16u ; 7.4 uA, weak inversion like the VCAS source
 
@@ -125,7 +125,7 @@ xmpcas pcas pcas vdd vdd sg13_lv_pmos w=4.5u l=4u ng=1
 
 * IREP
 xmsrcr rtop pref vdd vdd sg13_lv_pmos w=96u l=2u ng=16
-+ as=20.04p ad=18.24p ps=114.68u pd=102.08u ; sixteen units, 29.3 uA
++ as=20.04p ad=18.24p ps=114.68u pd=102.08u ; sixteen units, 29.2 uA
 xmcasr irep pcas rtop vdd sg13_lv_pmos w=64u l=0.5u ng=16
 + as=13.36p ad=12.16p ps=78.68u pd=70.08u ; cascode, holds rtop against the pin voltage
 .ends lna_bias
