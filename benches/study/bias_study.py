@@ -22,7 +22,7 @@ CORNERS = {
     "ff_wcs_hot": ("ff", "wcs", "wcs", 1.32, 85),
     "ff_low_hot": ("ff", "typ", "typ", 1.08, 85),
 }
-TRIM_CORNERS = ["slow_cold", "slow_hot", "fast_cold", "ss_bcs_cold", "ss_bcs_hot",
+TRIM_CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "ss_bcs_cold", "ss_bcs_hot",
                 "ff_wcs_cold", "ff_wcs_hot", "ff_low_hot"]
 RESTART_CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 
@@ -111,12 +111,12 @@ def netlist_devices():
     return devices
 
 
-def study_bias_sweep(build):
+def study_bias_sweep(build, devices=None):
     print("IREP, M1 and gain at 6.5 GHz over supply and temperature, tt, code 8", flush=True)
     print("supply_v  temp_c  irep_ua  m1_ma  gm1_ms  ms_ma  gain_db")
     for vdd, temp in ((1.08, 27), (1.2, 27), (1.32, 27), (1.2, -40), (1.2, 85)):
         folder = os.path.join(build, "bias_sweep", f"v{vdd}_t{temp}")
-        result = point(folder, "tt", vdd, temp)
+        result = point(folder, "tt", vdd, temp, devices=devices)
         print(f"{vdd:8.2f}  {temp:6d}  {result['readings'][8]:7.2f}  {result['m1_ma']:5.3f}  "
               f"{result['gm1_ms']:6.2f}  {result['ms_ma']:5.3f}  {result['gain_db']:7.2f}", flush=True)
 
@@ -170,7 +170,7 @@ def study_bias_restart(build):
 def main():
     build = os.path.join(ROOT, "build", "study")
     devices = netlist_devices() if "--every-device" in sys.argv else None
-    studies = {"sweep": lambda: study_bias_sweep(build),
+    studies = {"sweep": lambda: study_bias_sweep(build, devices),
                "trim": lambda: study_bias_trim(build, devices),
                "restart": lambda: study_bias_restart(build)}
     chosen = [name for name in sys.argv[1:] if name in studies] or list(studies)

@@ -1,9 +1,11 @@
-"""Run the design studies at the typical corner and print their results."""
+"""Run the design studies, most at the typical corner, and print their results."""
 
 import os
 import shutil
 import subprocess
 import sys
+
+from bias_study import BiasStudyError, study_bias_restart, study_bias_sweep, study_bias_trim
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 STUDY = os.path.join(ROOT, "benches", "study")
@@ -108,12 +110,13 @@ def study_trim_range(build):
 
 def main():
     build = os.path.join(ROOT, "build", "study")
-    studies = [study_operating_point, study_gmid, study_cancellation, study_rezin, study_supply_filter, study_trim_range]
+    studies = [study_operating_point, study_gmid, study_cancellation, study_rezin, study_supply_filter, study_trim_range,
+               study_bias_sweep, study_bias_trim, study_bias_restart]
     failed = []
     for study in studies:
         try:
             study(build)
-        except (StudyError, subprocess.TimeoutExpired) as error:
+        except (StudyError, BiasStudyError, subprocess.TimeoutExpired) as error:
             print(f"study failed: {error}", flush=True)
             failed.append(study.__name__)
         print(flush=True)
