@@ -31,9 +31,10 @@ class BiasStudyError(Exception):
     """A bias study deck did not run to the end or printed too little."""
 
 
-def prepare(folder, corner, vdd=None, temp=None, params=()):
+def prepare(folder, corner, vdd=None, temp=None, params=(), cap=None):
     """Fresh run folder with the kit's ngspice set-up and the corner's libraries."""
-    mos, res, cap, corner_vdd, corner_temp = CORNERS[corner]
+    mos, res, corner_cap, corner_vdd, corner_temp = CORNERS[corner]
+    cap = cap or corner_cap
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     shutil.copy(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit"), folder)
@@ -62,9 +63,9 @@ def run_deck(deck, folder):
     return output
 
 
-def point(folder, corner, vdd=None, temp=None, target=0.0, devices=None):
+def point(folder, corner, vdd=None, temp=None, target=0.0, devices=None, cap=None):
     """IREP at every code, the picked code, headroom, currents and gain of one run."""
-    prepare(folder, corner, vdd, temp, [f".param target = {target:.6e}"])
+    prepare(folder, corner, vdd, temp, [f".param target = {target:.6e}"], cap)
     deck = os.path.join(STUDY, "bias_point.sp")
     if devices:
         # Swap the headroom list for another netlist's devices.
@@ -121,8 +122,9 @@ def study_bias_sweep(build, devices=None):
               f"{result['gm1_ms']:6.2f}  {result['ms_ma']:5.3f}  {result['gain_db']:7.2f}", flush=True)
 
 
-def study_bias_trim(build, devices=None):
-    print("trim pick at every corner and crossing, IREP held at 0.3 V", flush=True)
+def study_bias_trim(build, devices=None, cap=None):
+    note = ", capacitors typical" if cap else ""
+    print(f"trim pick at every corner and crossing, IREP held at 0.3 V{note}", flush=True)
     print("corner       code  irep8_vs_target  gain_db  typical_db  difference_db  least_bias_headroom")
     headroom = {}
     for corner in TRIM_CORNERS:
@@ -130,7 +132,8 @@ def study_bias_trim(build, devices=None):
         typical = point(os.path.join(build, "bias_trim", f"{corner}_typical"), "tt", vdd, temp,
                         devices=devices)
         target = typical["readings"][8] * 1e-6
-        picked = point(os.path.join(build, "bias_trim", corner), corner, target=target, devices=devices)
+        picked = point(os.path.join(build, "bias_trim", corner), corner, target=target, devices=devices,
+                       cap=cap)
         code = picked["code"]
         if code in (0, 15):
             print(f"{corner}: the trim picked the end code {code}")
@@ -170,8 +173,9 @@ def study_bias_restart(build):
 def main():
     build = os.path.join(ROOT, "build", "study")
     devices = netlist_devices() if "--every-device" in sys.argv else None
+    cap = "typ" if "--typical-capacitors" in sys.argv else None
     studies = {"sweep": lambda: study_bias_sweep(build, devices),
-               "trim": lambda: study_bias_trim(build, devices),
+               "trim": lambda: study_bias_trim(build, devices, cap),
                "restart": lambda: study_bias_restart(build)}
     chosen = [name for name in sys.argv[1:] if name in studies] or list(studies)
     for name in chosen:
