@@ -172,7 +172,7 @@ Supply filter of M3
 Trim DAC range
 ~~~~~~~~~~~~~~~
 
-``make study`` (trim_range.sp) with IREP held at 0.3 V:
+``make study`` (trim_range.sp) with IREP held at 0.3 V, at commit ff9c8a4:
 
 .. list-table::
    :header-rows: 1
@@ -183,22 +183,268 @@ Trim DAC range
      - M1
      - Supply
    * - 0
-     - 18.00 uA
-     - 18.30 uA
-     - 2.05 mA
-     - 10.05 mA
+     - 20.06 uA
+     - 20.03 uA
+     - 1.71 mA
+     - 10.19 mA
    * - 8
-     - 26.19 uA
-     - 26.77 uA
-     - 3.24 mA
-     - 14.67 mA
+     - 29.50 uA
+     - 29.16 uA
+     - 2.69 mA
+     - 14.74 mA
    * - 15
-     - 33.21 uA
-     - 33.94 uA
-     - 4.18 mA
-     - 18.39 mA
+     - 37.76 uA
+     - 37.21 uA
+     - 3.61 mA
+     - 18.78 mA
 
-The steps follow (17 + code)/25 within 1.1%. IREP moves 0.6% over a 0 to 0.6 V tester voltage but 6% over 1.08 to 1.32 V, because the core's drain voltages follow VDD. A cascoded core is the likely fix and has not been tried.
+The end codes give 0.680 and 1.280 of the code 8 output, as (17 + code)/25 asks. IREP moves 0.04% over a 0 to 0.6 V tester voltage and 1.8% over 1.08 to 1.32 V. At commit 65af199 it moved 11% over the same supply range (``bias_study.py sweep`` on a copy of that commit).
+
+Bias over supply and temperature
+--------------------------------
+
+The bias block makes one master current and copies it, scaled by the trim DAC, to every replica. The core is a constant-gm cell (xmp1, xmp2, xmn1, xmn2, RB) whose two output devices are cascoded by xmp1c and xmn2c. Their gates, vpc and vnc, each come from a diode over a resistor that the core feeds, so that a cascoded device keeps a drain voltage that grows with its own saturation voltage. A PMOS diode in weak inversion (xmdp) sits parallel to 39 kohm (xrv) and is fed with eight core currents. The master diode xmpm takes nine core currents through xmnm and gets a copy of xmdp back through xmpc, which leaves the core current plus VSG/R, 4.8 uA and 11.7 uA at tt. The weak-inversion VSG falls with temperature while the constant-gm current rises, and these weights hold gm1 within 5% from -40 to 85 C.
+
+Each DAC unit copies one of the fourteen units of xmpm at L = 4 um. The trimmed current enters a cascoded NMOS mirror whose outputs feed the PMOS reference of VB1, VB4 and IREP, the VB3 replica, a separate weak-inversion reference for the VCAS source xmsrc2, and the IREP cascode gate. The start-up devices inject into the core diode and into vnc until xmsense, a copy of the master current, overcomes the pull-down xmpull. On the 1 us ramp of the startup bench at commit e883a9f the start-up branch peaks at 5.5 uA at tt (4.6 to 7.0 uA over the four corners), and it draws under 10 pA once running.
+
+Typical die
+~~~~~~~~~~~
+
+``python3 benches/study/bias_study.py sweep`` at tt with code 8, IREP held at 0.3 V for its reading and open for the rest. The figures before are from a copy of commit 65af199 with the study files added (``--every-device``), and the figures after from commit e883a9f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply, temperature
+     - IREP, uA
+     - I(M1), mA
+     - gm1, mS
+     - S21 at 6.5 GHz, dB
+   * - 1.08 V, 27 C
+     - 26.37 / 28.88
+     - 2.517 / 2.621
+     - 26.16 / 26.59
+     - 17.41 / 17.89
+   * - 1.20 V, 27 C
+     - 27.93 / 29.16
+     - 2.797 / 2.692
+     - 28.05 / 27.10
+     - 18.42 / 18.63
+   * - 1.32 V, 27 C
+     - 29.28 / 29.41
+     - 3.022 / 2.753
+     - 29.50 / 27.53
+     - 19.33 / 19.32
+   * - 1.20 V, -40 C
+     - 21.29 / 25.45
+     - 2.018 / 2.316
+     - 23.99 / 25.99
+     - 17.32 / 18.46
+   * - 1.20 V, 85 C
+     - 35.13 / 33.39
+     - 3.605 / 3.153
+     - 30.61 / 27.82
+     - 18.74 / 18.48
+
+Each cell gives the value before and after. Over temperature gm1 now stays within -4.1% and +2.7% of its 27 C value and the gain within -0.17 and -0.15 dB. Over supply IREP moves -1.0% and +0.9%, but the gain still moves -0.74 and +0.69 dB, against 0.25 dB. The amplifier itself causes most of it. With every bias voltage held by an ideal source at its 1.2 V value, a study copy of commit 65af199 gave 17.78, 18.42 and 19.02 dB, and with only the balun centre tap also held at 1.2 V it gave 18.23, 18.40 and 18.55 dB. The drain voltage of the Ms pair is therefore worth about 0.45 dB each way, and a bias whose currents do not move leaves the gain outside its supply budget.
+
+Trim at the corners
+~~~~~~~~~~~~~~~~~~~
+
+``python3 benches/study/bias_study.py trim`` reads IREP at every code with the pin held at 0.3 V, picks the code nearest the typical die's IREP at code 8 at the same supply and temperature, and runs the amplifier at that code. The last column repeats the run with the capacitors typical (``--typical-capacitors``), which removes the MIM term of stage 1 and the driver. Before is the copy of 65af199, after is commit e883a9f (trim studies at ff9c8a4 and 3ebd97d, whose circuits are the same).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - IREP at code 8 over target
+     - S21 at 6.5 GHz, dB
+     - Typical at the same supply and temperature, dB
+     - Difference, dB
+     - Difference with typical capacitors, dB
+   * - slow_cold
+     - 13 / 10
+     - 0.837 / 0.941
+     - 17.67 / 19.37
+     - 16.17 / 17.70
+     - +1.51 / +1.67
+     - +0.34 / +0.41
+   * - slow_hot
+     - 13 / 10
+     - 0.846 / 0.917
+     - 19.00 / 18.85
+     - 17.82 / 17.75
+     - +1.18 / +1.09
+     - +0.01 / -0.08
+   * - fast_cold
+     - 4 / 6
+     - 1.184 / 1.068
+     - 17.14 / 17.87
+     - 18.34 / 19.18
+     - -1.20 / -1.31
+     - -0.04 / -0.09
+   * - ss_bcs_cold
+     - 5 / 4
+     - 1.115 / 1.207
+     - 15.34 / 16.98
+     - 16.17 / 17.70
+     - -0.83 / -0.72
+     - +0.24 / +0.43
+   * - ss_bcs_hot
+     - 5 / 4
+     - 1.140 / 1.204
+     - 16.88 / 16.85
+     - 17.82 / 17.75
+     - -0.94 / -0.90
+     - +0.13 / +0.18
+   * - ff_wcs_cold
+     - 11 / 13
+     - 0.894 / 0.830
+     - 19.71 / 20.50
+     - 18.34 / 19.18
+     - +1.37 / +1.31
+     - +0.09 / -0.03
+   * - ff_wcs_hot
+     - 11 / 13
+     - 0.885 / 0.837
+     - 20.73 / 20.47
+     - 19.56 / 19.16
+     - +1.17 / +1.32
+     - -0.09 / +0.03
+   * - ff_low_hot
+     - 7 / 9
+     - 1.025 / 0.954
+     - 17.78 / 17.74
+     - 17.82 / 17.75
+     - -0.04 / -0.01
+     - -0.04 / -0.01
+
+The picked codes stay within 4 to 13. The ff_wcs crossings leave one code of range, because both the constant-gm current and VSG/R fall with the wcs resistor and the ff devices. The capacitor corner sets most of the difference. With typical capacitors the trim leaves -0.09 to +0.43 dB. The two ss cases at -40 C (+0.41 dB at slow_cold, +0.43 dB at ss_bcs_cold) lie above the 0.15 dB that the budget gives to process after trim.
+
+Headroom
+~~~~~~~~
+
+VDS - VDSAT in mV from the same trim runs, at the picked code, IREP held at 0.3 V for the bias devices and open for the signal devices.
+
+==========  ====  =========  ========  =========  ===========  ==========  ===========  ==========  ==========
+Device      tt    slow_cold  slow_hot  fast_cold  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold  ff_wcs_hot  ff_low_hot
+==========  ====  =========  ========  =========  ===========  ==========  ===========  ==========  ==========
+xmp1        181   130        150       232        117          148         259          251         186
+xmp1c       449   409        287       594        399          245         589          501         309
+xmn2        123   109        147       95         116          159         87           129         127
+xmn2c       343   268        111       593        239          58          621          466         213
+xmnc        121   109        145       93         115          156         86           127         124
+xmncc       361   301        124       614        270          67          644          474         218
+xmnm        121   108        146       93         115          157         86           128         125
+xmnmc       366   267        145       602        238          93          630          512         258
+xmpc        296   403        287       302        411          295         295          177         181
+xmfnc       580   473        362       798        444          306         827          721         460
+xmfpc       304   263        139       457        255          97          448          364         181
+xmtrim      133   124        130       116        145          134         97           62          62
+xmsinkp     136   98         167       101        120          203         80           150         159
+xmsinkcp    354   264        124       599        244          84          618          480         232
+xmsinkv     140   101        172       103        122          209         82           153         164
+xmsinkcv    468   355        260       689        335          221         709          615         366
+xmsink3     520   343        333       701        347          333         695          695         468
+xmsinkg     297   200        84        521        203          80          516          402         184
+xmsrc1      438   278        250       623        281          248         619          596         362
+xmsrc4      365   212        170       557        213          165         554          520         285
+xmsrc2      204   55         -20       438        92           9           394          309         108
+xmsrcr      149   123        158       139        121          158         142          178         160
+xmcasr      472   434        294       659        436          292         655          515         294
+xmfix       466   344        316       627        323          284         647          624         402
+xmfixc      132   134        98        157        140          106         151          113         89
+xmcell3     476   354        327       641        338          299         657          635         413
+xmcell2     482   360        333       639        335          297         660          638         419
+xmcell1     485   358        332       643        342          304         666          645         423
+xmcell0     489   364        339       651        344          308         668          648         426
+xm1p        72    79         84        52         54           61          80           95          58
+==========  ====  =========  ========  =========  ===========  ==========  ===========  ==========  ==========
+
+The devices of the table that must stay saturated, and that the sparams bench can add to headroom_mv, are xbias.xmp1, xmp1c, xmn2, xmn2c, xmnc, xmncc, xmnm, xmnmc, xmpc, xmfnc, xmfpc, xmtrim, xmsinkp, xmsinkcp, xmsinkv, xmsinkcv, xmsink3, xmsinkg, xmsrc1, xmsrc4, xmsrc2, xmsrcr and xmcasr, and xtrim.xmfix, xmfixc and xmcell0 to xmcell3. The diodes, the replicas, the diode-side cascode xmtrimc, the start-up devices and the DAC switches are left out.
+
+Every bias device keeps 58 mV or more, except the VCAS source xmsrc2 at slow_hot (-20 mV) and ss_bcs_hot (9 mV). At those corners VCAS must be X plus VGS2 above ground and one weak-inversion VDSAT plus 50 mV below a 1.078 V rail, while M1 needs its own 50 mV under X. The two together are about 35 mV short at slow_hot, and only a lower VGS2, that is a wider M2, closes it. The VCAS level is set so that M1 keeps at least 52 mV everywhere.
+
+The same study on the copy of 65af199 gave these bias devices, at its own picked codes:
+
+==========  ====  =========  ========  =========  ===========  ==========  ===========  ==========  ==========
+Device      tt    slow_cold  slow_hot  fast_cold  ss_bcs_cold  ss_bcs_hot  ff_wcs_cold  ff_wcs_hot  ff_low_hot
+==========  ====  =========  ========  =========  ===========  ==========  ===========  ==========  ==========
+xmp1        545   477        344       749        439          274         787          656         400
+xmn2        426   361        222       643        324          154         680          544         291
+xmtrim      -40   -73        -63       -26        -43          -15         -52          -41         -22
+xmsinkp     -27   -70        -58       -9         -39          -9          -37          -18         -5
+xmsinkcp    445   387        240       662        363          195         685          541         303
+xmsink3     -30   -71        -61       -12        -41          -12         -40          -22         -9
+xmsinkc3    395   315        180       607        294          139         628          503         269
+xmsinkg     -71   -72        -167      196        -50          -160        166          -90         -134
+xmsrc1      431   299        227       629        304          231         624          565         345
+xmsrc4      359   236        147       565        240          149         561          488         269
+xmsrc2      -19   -34        -130      272        5            -115        195          -49         -92
+xmsrcr      395   316        271       374        304          270         395          496         342
+xmcasr      195   227        138       404        240          140         381          150         73
+xmfix       447   357        291       613        332          251         639          578         359
+xmfixc      50    50         -17       101        68           1           89           21          5
+xm1p        218   157        115       173        132          111         228          311         169
+==========  ====  =========  ========  =========  ===========  ==========  ===========  ==========  ==========
+
+Its DAC cells kept 263 mV or more.
+
+Start-up and restart
+~~~~~~~~~~~~~~~~~~~~
+
+The ramp times are ``signoff sim signoff/unawideband.toml startup`` at the four corners and ``signoff sim benches/study/crossings.toml startup`` at the crossings. The restart times come from benches/study/bias_restart.sp, which holds the core diode at ground with a kit NMOS outside the macro, releases it through 10 kohm at 2 us, and prints restart_us, the time from the release to the supply current staying within 2% of its final value. It was run under a study configuration with the four corners and one with the crossings. The times are in us, before (copy of 65af199) and after (commit e883a9f).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 us ramp
+     - 100 us ramp
+     - Restart
+   * - tt
+     - 0.097 / 0.535
+     - 7.56 / 4.04
+     - 0.131 / 1.244
+   * - slow_cold
+     - 0.124 / 0.503
+     - 8.16 / 5.04
+     - 0.190 / 0.916
+   * - slow_hot
+     - 0.175 / 0.998
+     - 7.86 / 5.02
+     - 0.200 / 1.158
+   * - fast_cold
+     - 0.112 / 0.194
+     - 7.32 / 4.06
+     - 0.153 / 1.029
+   * - ss_bcs_cold
+     - 0.101 / 0.489
+     - 8.22 / 5.30
+     - 0.170 / 0.768
+   * - ss_bcs_hot
+     - 0.140 / 0.946
+     - 7.92 / 5.72
+     - 0.185 / 0.537
+   * - ff_wcs_cold
+     - 0.127 / 0.259
+     - 7.34 / 4.08
+     - 0.193 / 1.203
+   * - ff_wcs_hot
+     - 0.108 / 0.738
+     - 6.94 / 3.44
+     - 0.138 / 1.504
+   * - ff_low_hot
+     - 0.098 / 0.976
+     - 7.46 / 3.80
+     - 0.177 / 1.108
+
+The 100 us ramp now settles sooner, because the supply current no longer follows VDD once the bias runs. The restart and the 1 us ramp take longer than before and stay well inside 10 us.
+
+With tests/faults/startup_off.patch applied, the startup row misses at slow_cold (no start) and fast_cold (17.0 us on the 1 us ramp), and the restart deck reads 10.7 us at tt and no restart at slow_cold and fast_cold. Only slow_hot restarts in time (4.9 us), from leakage and from xmstartc, which still lifts vnc.
+
+At tt and commit e883a9f the power after start-up is 17.65 mW, and the least supply rejection over the 10 seeds of ``make study`` (supply_filter.sp, VDD3 filtered) is 35.16 dB.
 
 Design failures
 ---------------
@@ -233,6 +479,24 @@ Start-up from leakage
 Start-up post exited as a crash
    With the start-up device off, the startup post script first stopped with a non-zero exit when the supply current never settled, which reads as a failed run rather than a measured dead core. It now reads the run, prints ripple_mv from the stability window, and leaves out settle_us and power_mw with the reason, so the startup row fails on the figure that is missing.
 
+Core held at a low current on the slow ramp
+   With the start-up sense device copying the core current, the core sat at about 15% of its current on the 100 us ramp at ss, bcs, 85 C and never left it, and slow_hot settled in 17 us. The cascode gates vnc and vpc are fed by the core, so at a low core current they starve xmn2c and xmp1c, and the sense device let go of the start-up before the core had left that state. xmsense now copies the master current against a stronger pull-down (0.15/20 um), and xmlpc keeps vpc alive when the core current is low. Both hot ss cases settle in under 6 us.
+
+VSG/R share rose with temperature
+   The first VSG/R diode ran at about 1 uA/um, where the PMOS VSG rises with temperature, so the VSG/R current alone went 0.90, 1 and 1.10 from -40 to 85 C and could not offset the constant-gm current. xmdp now runs in weak inversion (160 um at 26 uA).
+
+VSG/R diode starved at -40 C
+   xmdp carries its feed less VSG/R. With a feed of two core currents the master current fell to 0.78 of its 27 C value at -40 C, and more VSG/R made it worse, because the diode current and its VSG shrank at low temperature. The feed is now eight core currents.
+
+Supply terms broke the trim range
+   A current that falls with VDD, taken from the master at the VSG/R node, flattened the typical gain over supply (-0.04 and -0.09 dB with a 130 kohm resistor from that node to VSS, and -0.22 and 0.00 dB with a term anchored near 1 V through a PMOS gated by vnc). Either term subtracts a large current whose size follows the process. In the trim emulation the ff_wcs crossings then needed more than code 15 (IREP 0.78 and 0.79 of target with 169 kohm, 0.63 and 0.68 with the anchored term), and the anchored term put ss_bcs at code 2. Both were dropped.
+
+M3 current up with the new VCAS level
+   Lowering X to give the VCAS source room raised M3's VSD, and with the VB3 sink at fifteen units M3 drew 0.47 mA. The noise-figure spread at tt rose to 0.75 dB. The sink has eleven units now (M3 0.36 mA, spread 0.73 dB at tt).
+
+Trim mirror under the cascodes in triode
+   In release 0.1 the mirror devices under the cascodes gated by the core diode had VDS 5 to 73 mV short of VDSAT at every corner, and xmsinkg and xmsrc2 were short too. The cascode gates are now a diode over a resistor, so the lower devices keep 62 mV or more at every corner and crossing.
+
 Simulator traps
 ---------------
 
@@ -240,6 +504,10 @@ Simulator traps
 - ``ln`` and ``gt`` are names of ngspice functions and operators, so they cannot name a parameter or a vector.
 - A ``wrdata`` file name written as ``$name.dat`` is read as the variable ``name.dat``. Write ``{$name}.dat``.
 - After more than one ``.noise`` analysis, ``setplot noise1`` returns the first one. Use ``setplot previous`` after each.
+
+- A vector made with ``let`` after an analysis lives in that analysis's plot and is hidden by the next ``op``. Make loop counters before the first analysis, so that they sit in the constant plot.
+- A deck's ``.param`` cannot be read in control-language expressions. bias_restart.sp takes the release time from the clamp gate with ``meas`` instead.
+- A ``.param`` in an included corner file is overridden by a later ``.param`` of the same name in the deck. Put the include after the deck's own defaults, as bias_point.sp does.
 
 Departures from the plan
 ------------------------
@@ -275,5 +543,21 @@ Departures from the plan
      - tuned
      - 2.6 nH a primary half, 8.84 nH secondary, neutralized pair
      - flat S21 with the RFOUT and RFGND bond wires in place
+   * - VCAS source
+     - saturated at every corner
+     - weak-inversion PMOS, -20 mV at slow_hot and 9 mV at ss_bcs_hot
+     - with M2 at its density, VCAS and M1 do not both fit under a 1.08 V rail
+   * - Gain over supply
+     - within 0.25 dB from 1.08 to 1.32 V
+     - -0.74 and +0.69 dB
+     - the Ms drain voltage alone moves it about 0.45 dB each way, and supply terms in the bias broke the trim range
+   * - Temperature term
+     - a sum of a constant-gm and a VGS/R current
+     - nine core currents less a copy of the VSG/R diode, which nets the core current plus VSG/R
+     - a VSG/R branch with one gate-source voltage gives its current only as the diode's shortfall
+   * - DAC unit
+     - 1 uA
+     - 1.18 uA at L = 4 um, 8 um a unit
+     - copies the master diode's unit
 
 Supply current at tt is 14.6 mA (17.6 mW from the start-up transient), above the plan's 13.5 mA and inside the 24 mW limit.
