@@ -489,7 +489,7 @@ VSG/R diode starved at -40 C
    xmdp carries its feed less VSG/R. With a feed of two core currents the master current fell to 0.78 of its 27 C value at -40 C, and more VSG/R made it worse, because the diode current and its VSG shrank at low temperature. The feed is now eight core currents.
 
 Supply terms broke the trim range
-   A current that falls with VDD, taken from the master at the VSG/R node, flattened the typical gain over supply (-0.04 and -0.09 dB with a 130 kohm resistor from that node to VSS, and -0.22 and 0.00 dB with a term anchored near 1 V through a PMOS gated by vnc). Either term subtracts a large current whose size follows the process. In the trim emulation the ff_wcs crossings then needed more than code 15 (IREP 0.78 and 0.79 of target with 169 kohm, 0.63 and 0.68 with the anchored term), and the anchored term put ss_bcs at code 2. Both were dropped.
+   A current that falls with VDD, taken from the master at the VSG/R node, flattened the typical gain over supply (-0.04 and -0.09 dB with a 130 kohm resistor from that node to VSS, and -0.22 and 0.00 dB with a term anchored near 1 V through a PMOS gated by vnc). Either term subtracts a large current whose size follows the process. In the trim emulation the ff_wcs crossings then needed more than code 15 (IREP 0.78 and 0.79 of target with 169 kohm, 0.63 and 0.68 with the anchored term), and the anchored term put ss_bcs at code 2. A third form steered part of a trimmed current out of the master with an NMOS pair, one gate at VDD less a trimmed current times 75 kohm and the other at a diode plus a trimmed current times 33 kohm. It held the typical die within -0.19 and +0.12 dB over supply, -0.21 and -0.11 dB over temperature and gm1 within 5%, but the ff_wcs crossings again picked code 15 (IREP 0.80 and 0.76 of target). All three were dropped, so the gain over supply stays open until either the driver's supply sensitivity falls or the DAC range grows.
 
 M3 current up with the new VCAS level
    Lowering X to give the VCAS source room raised M3's VSD, and with the VB3 sink at fifteen units M3 drew 0.47 mA. The noise-figure spread at tt rose to 0.75 dB. The sink has eleven units now (M3 0.36 mA, spread 0.73 dB at tt).
