@@ -364,7 +364,7 @@ xm1p        72    79         84        52         54           61          80   
 
 The devices of the table that must stay saturated, and that the sparams bench can add to headroom_mv, are xbias.xmp1, xmp1c, xmn2, xmn2c, xmnc, xmncc, xmnm, xmnmc, xmpc, xmfnc, xmfpc, xmtrim, xmsinkp, xmsinkcp, xmsinkv, xmsinkcv, xmsink3, xmsinkg, xmsrc1, xmsrc4, xmsrc2, xmsrcr and xmcasr, and xtrim.xmfix, xmfixc and xmcell0 to xmcell3. The diodes, the replicas, the diode-side cascode xmtrimc, the start-up devices and the DAC switches are left out.
 
-Every bias device keeps 58 mV or more, except the VCAS source xmsrc2 at slow_hot (-20 mV) and ss_bcs_hot (9 mV). At those corners VCAS must be X plus VGS2 above ground and one weak-inversion VDSAT plus 50 mV below a 1.078 V rail, while M1 needs its own 50 mV under X. The two together are about 35 mV short at slow_hot, and only a lower VGS2, that is a wider M2, closes it. The VCAS level is set so that M1 keeps at least 52 mV everywhere.
+Every bias device keeps 58 mV or more, except the VCAS source xmsrc2 at slow_hot (-20 mV) and ss_bcs_hot (9 mV). At those corners VCAS must be X plus VGS2 above ground and one weak-inversion VDSAT plus 50 mV below a 1.078 V rail, while M1 needs its own 50 mV under X. The two together are about 35 mV short at slow_hot, and only a lower VGS2, that is a wider M2, closes it. The VCAS level is set so that M1 keeps at least 52 mV everywhere. At code 8, as the corner benches run until the trim is in them, ``bias_study.py code8`` gives xmsrc2 1 mV at slow_hot and -36 mV at ss_bcs_hot, and xmsinkg 33 mV at ss_bcs_hot, where the untrimmed current is 20% high.
 
 The same study on the copy of 65af199 gave these bias devices, at its own picked codes:
 

@@ -150,6 +150,16 @@ def study_bias_trim(build, devices=None, cap=None):
         print(f"{name:10s} " + " ".join(f"{headroom[corner][name]:11.0f}" for corner in TRIM_CORNERS))
 
 
+def study_bias_code8(build, devices=None):
+    print("headroom at code 8 at every corner and crossing, as the corner benches run", flush=True)
+    headroom = {}
+    for corner in TRIM_CORNERS:
+        headroom[corner] = point(os.path.join(build, "bias_code8", corner), corner, devices=devices)["headroom"]
+    print("device     " + " ".join(f"{corner[:11]:>11s}" for corner in TRIM_CORNERS))
+    for name in headroom[TRIM_CORNERS[0]]:
+        print(f"{name:10s} " + " ".join(f"{headroom[corner][name]:11.0f}" for corner in TRIM_CORNERS))
+
+
 def study_bias_restart(build):
     print("restart from a held-off core", flush=True)
     with open(os.path.join(STUDY, "bias_restart.sp")) as handle:
@@ -176,8 +186,9 @@ def main():
     cap = "typ" if "--typical-capacitors" in sys.argv else None
     studies = {"sweep": lambda: study_bias_sweep(build, devices),
                "trim": lambda: study_bias_trim(build, devices, cap),
+               "code8": lambda: study_bias_code8(build, devices),
                "restart": lambda: study_bias_restart(build)}
-    chosen = [name for name in sys.argv[1:] if name in studies] or list(studies)
+    chosen = [name for name in sys.argv[1:] if name in studies] or ["sweep", "trim", "restart"]
     for name in chosen:
         studies[name]()
         print(flush=True)
