@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 import stage1_variants
+from bias_study import BiasStudyError, study_bias_restart, study_bias_sweep
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, ROOT)
@@ -193,7 +194,7 @@ def study_trim_range(build):
 def main():
     build = os.path.join(ROOT, "build", "study")
     studies = [study_operating_point, study_gmid, study_cancellation, study_rezin, study_mim_groups,
-               study_supply_filter, study_trim_range]
+               study_supply_filter, study_trim_range, study_bias_sweep, study_bias_restart]
     chosen = sys.argv[1:]
     unknown = [name for name in chosen if f"study_{name}" not in [study.__name__ for study in studies]]
     if unknown:
@@ -205,7 +206,7 @@ def main():
     for study in studies:
         try:
             study(build)
-        except (StudyError, subprocess.TimeoutExpired) as error:
+        except (StudyError, BiasStudyError, subprocess.TimeoutExpired) as error:
             print(f"study failed: {error}", flush=True)
             failed.append(study.__name__)
         print(flush=True)
