@@ -117,7 +117,7 @@ xm4rep vb4 vb4 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 * M2 replica over the X level
 xm2rep vcas vcas xrep vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u ; M2 density at 14.8 uA
-xrx xrep vss vss rppd w=1u l=53u b=0 ; 13.8 kohm, splits the slow_hot shortfall between M1 and xmsrc2
+xrx xrep vss vss rppd w=1u l=60u b=0 ; 15.6 kohm, sets node X for M1 at fast_cold, which leaves xmsrc2 short at 1.08 V and 85 C
 
 * IREP cascode gate
 xmpcas pcas pcas vdd vdd sg13_lv_pmos w=4.5u l=4u ng=1

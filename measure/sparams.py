@@ -29,8 +29,11 @@ def sparameter_figures(path):
     }
 
 
-def headroom_figure(path):
-    """Least VDS - VDSAT, in mV, over the devices written as vds_NAME and vdsat_NAME."""
+BIAS_FILES = ["bias_nmos.dat", "bias_pmos.dat"]
+
+
+def headroom_margins(path):
+    """VDS - VDSAT in mV of every device written as vds_NAME and vdsat_NAME."""
     _, vectors = read_table(path)
     devices = sorted(name[len("vds_"):] for name in vectors if name.startswith("vds_"))
     if not devices:
@@ -38,11 +41,15 @@ def headroom_figure(path):
     missing = [device for device in devices if f"vdsat_{device}" not in vectors]
     if missing:
         raise MeasurementError(f"{path}: no saturation voltage for {', '.join(missing)}")
+    return {device: 1e3 * (abs(vectors[f"vds_{device}"][0]) - abs(vectors[f"vdsat_{device}"][0]))
+            for device in devices}
+
+
+def headroom_figure(paths):
+    """Least VDS - VDSAT, in mV, over every device of the given files, and that device."""
     margins = {}
-    for device in devices:
-        vds = np.abs(vectors[f"vds_{device}"][0])
-        vdsat = np.abs(vectors[f"vdsat_{device}"][0])
-        margins[device] = 1e3 * (vds - vdsat)
+    for path in paths:
+        margins.update(headroom_margins(path))
     least = min(margins, key=margins.get)
     return margins[least], least
 
@@ -55,11 +62,13 @@ def input_current(path):
 
 def measure(folder):
     figures = sparameter_figures(os.path.join(folder, "sparams.dat"))
-    headroom, device = headroom_figure(os.path.join(folder, "headroom.dat"))
-    print(f"least headroom on {device}", flush=True)
+    headroom, device = headroom_figure([os.path.join(folder, "headroom.dat")])
+    bias_headroom, bias_device = headroom_figure([os.path.join(folder, name) for name in BIAS_FILES])
+    print(f"least headroom on {device}, and on {bias_device} in the bias", flush=True)
     for name, value in figures.items():
         report(name, value)
     report("headroom_mv", headroom, digits=1)
+    report("bias_headroom_mv", bias_headroom, digits=1)
 
     # bias current of M1 against the replica that the trim reads
     report("m1_ma", 1e3 * input_current(os.path.join(folder, "current.dat")))
