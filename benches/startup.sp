@@ -22,6 +22,10 @@ vsource drive 0 dc 0
 xsource drive rfin_p rfin_n 0 bench_source cm=0
 xdut rfin_p rfin_n rfout 0 vdd 0 trim3 trim2 trim1 trim0 irep lna
 .include $ROOT/benches/trim.inc
+
+* copies of the two start-up devices, for their current
+xstart_core xdut.xbias.core xdut.xbias.kick xdut.vdd_die xdut.vdd_die probe_pmos w=1u l=2u ng=1
+xstart_cascode xdut.xbias.vnc xdut.xbias.kick xdut.vdd_die xdut.vdd_die probe_pmos w=1u l=2u ng=1
 rload rfout 0 50
 
 * common-mode kick on the die supply, in the stability window only
@@ -41,9 +45,9 @@ wrdata op.dat isupply typical_current
 
 * supply ramp
 option method=gear
-save v(vdd) i(vsupply) @n.xdut.xbias.xmstart.nsg13_lv_pmos[ids]
+save v(vdd) i(vsupply) @n.xstart_core.xcopy.nsg13_lv_pmos[ids] @n.xstart_cascode.xcopy.nsg13_lv_pmos[ids]
 run
-let istartup = @n.xdut.xbias.xmstart.nsg13_lv_pmos[ids]
+let istartup = abs(@n.xstart_core.xcopy.nsg13_lv_pmos[ids]) + abs(@n.xstart_cascode.xcopy.nsg13_lv_pmos[ids])
 wrdata startup.dat v(vdd) i(vsupply) istartup
 
 * stability window from the operating point, fine steps, trapezoidal

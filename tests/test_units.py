@@ -11,7 +11,7 @@ from measure import rf
 from measure.noise import noise_figures
 from measure.p1db import amplitude, compression_point, settled_amplitude
 from measure.results import MeasurementError, read_table
-from measure.startup import running_guard, settle_time
+from measure.settling import running_guard, settle_time
 from measure.window import ripple
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
