@@ -195,7 +195,7 @@ def test_garbled_file_fails(tmp_path, body):
         read_table(str(tmp_path / "noise.dat"), ["onoise_spectrum"])
 
 
-@pytest.mark.parametrize("module", ["sparams", "noise", "psrr", "startup", "p1db", "cmstab", "trim"])
+@pytest.mark.parametrize("module", ["sparams", "noise", "psrr", "startup", "p1db", "cmstab", "trim", "restart"])
 def test_post_script_fails_clearly_on_an_empty_run(tmp_path, module):
     result = subprocess.run([sys.executable, "-m", f"measure.{module}", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
@@ -271,3 +271,36 @@ def test_trim_post_fails_on_a_garbled_code(tmp_path, raw):
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+# restart
+
+def write_restart_run(folder, restarts):
+    time = np.linspace(0, 14e-6, 1401)
+    gate = np.where(time < 2e-6, 1.2, 0.0)
+    current = np.where(time < 2e-6, 0.1e-3, np.where(time > 3.5e-6, 12e-3, 0.1e-3)) if restarts \
+        else np.full_like(time, 0.1e-3)
+    rows = ["time v(clamp_gate) i(vsupply) istartup"]
+    rows += [f"{t:.9e} {g:.4f} {-i:.6e} 0" for t, g, i in zip(time, gate, current)]
+    (folder / "restart.dat").write_text("\n".join(rows) + "\n")
+    (folder / "op.dat").write_text("index isupply typical_current\n0 12e-3 13e-3\n")
+
+
+@pytest.mark.parametrize("restarts", [True, False])
+def test_restart_time_counts_from_the_release(tmp_path, restarts):
+    write_restart_run(tmp_path, restarts)
+    result = subprocess.run([sys.executable, "-m", "measure.restart", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    if restarts:
+        assert "restart_us = 1.50" in result.stdout
+    else:
+        assert "restart_us" not in result.stdout.replace("restart_us is not printed", "")
+
+
+def test_release_time_of_a_falling_gate():
+    from measure.restart import release_time
+    time = np.linspace(0, 4e-6, 401)
+    assert release_time(time, np.where(time < 2e-6, 1.2, 0.0)) == pytest.approx(2e-6, abs=1e-8)
+    with pytest.raises(MeasurementError):
+        release_time(time, np.full_like(time, 1.2))
