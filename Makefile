@@ -5,6 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := trim sparams noise psrr startup p1db cmstab
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := $(basename $(notdir $(wildcard layout/lna_*.tcl)))
 
 .PHONY: all typical test check layout signoff study plots trim-table clean
@@ -34,12 +35,13 @@ plots:
 # drawn blocks, from their Magic scripts
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/add_extblock.py
 	@mkdir -p build/layout/$* build/gds
 	@echo "drawing $*"
 	@cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 \
 		|| { cat magic.log; exit 1; }
 	@test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; echo "no GDS for $*"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/add_extblock.py build/layout/$*/$*.gds
 	cp build/layout/$*/$*.gds $@
 
 # what CI runs

@@ -1,0 +1,433 @@
+# lna_stage1 layout
+
+drc off
+load lna_stage1
+select top cell
+
+# Draw a rectangle in microns
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Grow a box on every side
+proc grow {x1 y1 x2 y2 margin} {
+    return [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+}
+
+# Draw one via with the metals around it
+proc cut {level x1 y1 x2 y2 {lower 0.06} {upper 0.06}} {
+    set metals {metal1 metal2 metal3 metal4 metal5 metal6}
+    rect [lindex $metals [expr {$level - 1}]] {*}[grow $x1 $y1 $x2 $y2 $lower]
+    rect [lindex $metals $level] {*}[grow $x1 $y1 $x2 $y2 $upper]
+    rect via$level $x1 $y1 $x2 $y2
+}
+
+# Draw vias from metal bottom up to metal top
+proc stack {bottom top x1 y1 x2 y2} {
+    for {set level $bottom} {$level < $top} {incr level} {
+        if {$level == 5} {
+            # TopVia1 cuts sit 0.1 inside the box and need 0.42 of TopMetal1 around them
+            cut 5 $x1 $y1 $x2 $y2 0.15 0.35
+        } else {
+            cut $level $x1 $y1 $x2 $y2
+        }
+    }
+}
+
+# Extend the TopMetal1 tabs of a MIM array down to a strap
+proc mim_tabs {x0 unit columns y1 y2} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set center [expr {$x0 + $column * ($unit + 1.8) + ($unit + 1.2) / 2.0}]
+        rect metal6 [expr {$center - 0.82}] $y1 [expr {$center + 0.82}] $y2
+    }
+}
+
+# Place a generated device with its lower left corner at x y
+proc device {name generator x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$generator $name {*}$args
+    select cell $name
+    move to [format %.3fum $x] [format %.3fum $y]
+    select clear
+}
+
+# Label a port on metal
+proc pin {name layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    port make
+}
+
+# Draw a substrate tie ring
+proc substrate_ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.6}] \
+                            $x1 [expr {$y2 - 0.6}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + 0.6}] $y2 \
+                            [expr {$x2 - 0.6}] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        rect metal1 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+        rect psc [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
+    }
+}
+
+# Row geometry of the 5 um fingers
+set pitch 1.8
+set m1_units 26
+set m2_units 22
+set m3_units 6
+set m1_y 0.0
+set pmos_y 8.6
+set m2_y 17.2
+
+proc nmos_left {units i} {
+    global pitch
+    return [expr {-$units * $pitch / 2.0 + $i * $pitch + 0.24}]
+}
+proc pmos_left {i} {
+    global pitch m3_units
+    return [expr {-$m3_units * $pitch / 2.0 + $i * $pitch + 0.185}]
+}
+
+# Tell the half of an interleaved unit, or dummy
+proc half {units i} {
+    if {$i == 0 || $i == $units - 1} {return d}
+    return [expr {($i - 1) % 2 == 0 ? "p" : "n"}]
+}
+
+# Input devices M1, gates at the bottom
+for {set i 0} {$i < $m1_units} {incr i} {
+    device m1_$i sg13_lv_nmos [nmos_left $m1_units $i] $m1_y w 5 l 0.13 nf 2 topc 0 botc 1 conn_gates 1
+}
+
+# Cascodes M2, gates at the top
+for {set i 0} {$i < $m2_units} {incr i} {
+    device m2_$i sg13_lv_nmos [nmos_left $m2_units $i] $m2_y w 5 l 0.13 nf 2 topc 1 botc 0 conn_gates 1
+}
+
+# Noise-cancelling devices M3, one finger a unit
+for {set i 0} {$i < $m3_units} {incr i} {
+    device m3_$i sg13_lv_pmos [pmos_left $i] $pmos_y w 5 l 0.13 nf 1 topc 0 botc 1
+}
+
+# Bus tracks over the M1 row
+set y0 $m1_y
+set track(m1,sp) [list [expr {$y0 + 0.60}] [expr {$y0 + 1.40}]]
+set track(m1,sn) [list [expr {$y0 + 1.75}] [expr {$y0 + 2.55}]]
+set track(m1,xp) [list [expr {$y0 + 2.90}] [expr {$y0 + 3.70}]]
+set track(m1,xn) [list [expr {$y0 + 4.05}] [expr {$y0 + 4.85}]]
+set track(m1,ap) [list [expr {$y0 - 1.05}] [expr {$y0 - 0.45}]]
+set track(m1,an) [list [expr {$y0 - 1.95}] [expr {$y0 - 1.35}]]
+
+# Bus tracks over the M2 row
+set y0 $m2_y
+set track(m2,xp) [list [expr {$y0 + 0.45}] [expr {$y0 + 1.25}]]
+set track(m2,xn) [list [expr {$y0 + 1.60}] [expr {$y0 + 2.40}]]
+set track(m2,yp) [list [expr {$y0 + 2.75}] [expr {$y0 + 3.55}]]
+set track(m2,yn) [list [expr {$y0 + 3.90}] [expr {$y0 + 4.70}]]
+
+# Bus tracks over the M3 row
+set y0 $pmos_y
+set track(m3,vdd3) [list [expr {$y0 + 0.60}] [expr {$y0 + 1.40}]]
+set track(m3,xp) [list [expr {$y0 + 1.75}] [expr {$y0 + 2.55}]]
+set track(m3,xn) [list [expr {$y0 + 2.90}] [expr {$y0 + 3.70}]]
+set track(m3,gp) [list [expr {$y0 - 1.05}] [expr {$y0 - 0.45}]]
+set track(m3,gn) [list [expr {$y0 - 1.95}] [expr {$y0 - 1.35}]]
+
+# Draw a metal3 bus on a track
+proc bus {row net x1 x2} {
+    global track
+    lassign $track($row,$net) y1 y2
+    rect metal3 $x1 $y1 $x2 $y2
+}
+
+# Drop a via2 from a generator strip onto a bus
+proc tap {row net x1 x2} {
+    global track
+    lassign $track($row,$net) y1 y2
+    rect via2 $x1 $y1 $x2 $y2
+}
+
+# Source and drain strips of a 5 um finger unit, relative to its left edge
+set strip(s0) {0.05 0.25}
+set strip(d) {0.56 0.76}
+set strip(s1) {1.07 1.27}
+proc strip_tap {row net left which} {
+    global strip
+    lassign $strip($which) a b
+    tap $row $net [expr {$left + $a}] [expr {$left + $b}]
+}
+
+# Wire the M1 row
+set m1_edge [expr {$m1_units * $pitch / 2.0}]
+bus m1 sp -26.8 $m1_edge
+bus m1 sn [expr {-$m1_edge}] 26.8
+bus m1 xp [expr {-$m1_edge}] $m1_edge
+bus m1 xn [expr {-$m1_edge}] $m1_edge
+bus m1 ap -34.2 $m1_edge
+bus m1 an [expr {-$m1_edge}] 34.2
+for {set i 0} {$i < $m1_units} {incr i} {
+    set left [nmos_left $m1_units $i]
+    set side [half $m1_units $i]
+    if {$side eq "d"} {
+        rect metal1 $left [expr {$m1_y + 0.07}] [expr {$left + 1.32}] [expr {$m1_y + 5.30}]
+        if {$i == 0} {
+            rect metal1 -24.8 [expr {$m1_y + 2.0}] $left [expr {$m1_y + 3.0}]
+        } else {
+            rect metal1 [expr {$left + 1.32}] [expr {$m1_y + 2.0}] 24.8 [expr {$m1_y + 3.0}]
+        }
+        continue
+    }
+    strip_tap m1 s$side $left s0
+    strip_tap m1 s$side $left s1
+    strip_tap m1 x$side $left d
+    lassign $track(m1,a$side) y1 y2
+    rect metal2 [expr {$left + 0.45}] $y1 [expr {$left + 0.87}] [expr {$m1_y + 0.2}]
+    rect via2 [expr {$left + 0.45}] $y1 [expr {$left + 0.87}] $y2
+}
+
+# Wire the M2 row
+set m2_edge [expr {$m2_units * $pitch / 2.0}]
+bus m2 xp -21.9 $m2_edge
+bus m2 xn [expr {-$m2_edge}] 21.9
+bus m2 yp -26.8 $m2_edge
+bus m2 yn [expr {-$m2_edge}] 26.8
+for {set i 0} {$i < $m2_units} {incr i} {
+    set left [nmos_left $m2_units $i]
+    set side [half $m2_units $i]
+    if {$side eq "d"} {
+        rect metal1 [expr {$left + 0.02}] [expr {$m2_y + 0.25}] [expr {$left + 1.30}] [expr {$m2_y + 5.505}]
+        if {$i == 0} {
+            rect metal1 -24.8 [expr {$m2_y + 2.0}] [expr {$left + 0.3}] [expr {$m2_y + 3.0}]
+        } else {
+            rect metal1 [expr {$left + 1.0}] [expr {$m2_y + 2.0}] 24.8 [expr {$m2_y + 3.0}]
+        }
+        continue
+    }
+    strip_tap m2 x$side $left s0
+    strip_tap m2 x$side $left s1
+    strip_tap m2 y$side $left d
+}
+
+# Tie the cascode gates to VCAS
+set first [nmos_left $m2_units 1]
+set last [nmos_left $m2_units [expr {$m2_units - 2}]]
+rect metal2 [expr {$first + 0.15}] [expr {$m2_y + 5.255}] [expr {$last + 1.17}] [expr {$m2_y + 5.545}]
+set vcas_y1 [expr {$m2_y + 5.10}]
+set vcas_y2 [expr {$m2_y + 5.70}]
+rect via2 [expr {$last + 0.45}] [expr {$m2_y + 5.255}] [expr {$last + 1.05}] [expr {$m2_y + 5.545}]
+rect metal3 [expr {$last + 0.39}] $vcas_y1 31.7 $vcas_y2
+
+# Wire the M3 row, sources to VDD3
+bus m3 vdd3 -5.6 15.1
+bus m3 xp -5.6 5.6
+bus m3 xn -5.6 5.6
+bus m3 gp -29.1 1.3
+bus m3 gn -1.3 29.1
+for {set i 0} {$i < $m3_units} {incr i} {
+    set left [pmos_left $i]
+    set side [half $m3_units $i]
+    set col_a [list [expr {$left + 0.36}] [expr {$left + 0.56}]]
+    set col_b [list [expr {$left + 0.87}] [expr {$left + 1.07}]]
+    if {$side eq "d"} {
+        rect metal1 [expr {$left + 0.33}] [expr {$pmos_y + 0.045}] [expr {$left + 1.10}] [expr {$pmos_y + 5.30}]
+        rect metal2 [expr {$left + 0.33}] [expr {$pmos_y + 0.005}] [expr {$left + 1.10}] [expr {$pmos_y + 0.295}]
+        tap m3 vdd3 {*}$col_a
+        tap m3 vdd3 {*}$col_b
+        continue
+    }
+    if {$side eq "p"} {
+        tap m3 vdd3 {*}$col_a
+        tap m3 xp {*}$col_b
+    } else {
+        tap m3 xn {*}$col_a
+        tap m3 vdd3 {*}$col_b
+    }
+    lassign $track(m3,g$side) y1 y2
+    rect metal2 [expr {$left + 0.505}] $y1 [expr {$left + 0.925}] [expr {$pmos_y + 0.2}]
+    rect via2 [expr {$left + 0.505}] $y1 [expr {$left + 0.925}] $y2
+}
+
+# Well and well tie of the M3 row
+rect nwell -5.6 [expr {$pmos_y + 0.06}] 5.6 [expr {$pmos_y + 7.6}]
+rect nsd -5.0 [expr {$pmos_y + 6.1}] 5.0 [expr {$pmos_y + 7.1}]
+rect metal1 -4.88 [expr {$pmos_y + 6.17}] 4.88 [expr {$pmos_y + 7.03}]
+rect nsc -4.83 [expr {$pmos_y + 6.22}] 4.83 [expr {$pmos_y + 6.98}]
+stack 1 4 -0.3 [expr {$pmos_y + 6.3}] 0.3 [expr {$pmos_y + 6.9}]
+lassign $track(m3,vdd3) y1 y2
+rect metal4 -0.3 $y1 0.3 [expr {$pmos_y + 6.9}]
+rect via3 -0.3 $y1 0.3 $y2
+
+# Join the cascode nodes X of the three rows
+foreach x {3.6 12.6 21.6} {
+    foreach side {p n} sign {-1 1} {
+        set xc [expr {$sign * $x}]
+        set x1 [expr {$xc - 0.3}]
+        set x2 [expr {$xc + 0.3}]
+        rect metal4 $x1 [lindex $track(m1,xp) 0] $x2 [lindex $track(m2,xn) 1]
+        foreach row {m1 m2 m3} {
+            if {$row eq "m3" && $x > 5} continue
+            lassign $track($row,x$side) y1 y2
+            rect via3 $x1 $y1 $x2 $y2
+        }
+    }
+}
+
+# Substrate ring around the transistors
+substrate_ring -25.2 -3.2 25.2 24.6
+
+# Gate resistors Rb3, VB3 at the top
+set rb_y 7.4
+device rb3_p rppd -29.0 $rb_y w 1 l 24 bar 0 guard 0
+device rb3_n rppd 28.0 $rb_y w 1 l 24 bar 0 guard 0
+lassign $track(m3,gp) y1 y2
+rect metal2 -29.0 $rb_y -28.0 $y2
+rect via2 -28.9 $y1 -28.1 $y2
+lassign $track(m3,gn) y1 y2
+rect metal2 28.0 $y1 29.0 [expr {$rb_y + 0.375}]
+rect via2 28.1 $y1 28.9 $y2
+set vb3_y1 32.7
+set vb3_y2 33.3
+rect metal3 -29.1 $vb3_y1 31.7 $vb3_y2
+foreach x {-29.0 28.0} {
+    rect metal2 $x [expr {$rb_y + 24.485}] [expr {$x + 1.0}] $vb3_y2
+    rect via2 [expr {$x + 0.1}] $vb3_y1 [expr {$x + 0.9}] $vb3_y2
+}
+
+# Coupling capacitors CB beside the M3 row
+set cb_y 6.3
+device cb_p cap_cmim -10.9 $cb_y w 3.6 l 3.6
+device cb_n cap_cmim 6.1 $cb_y w 3.6 l 3.6
+lassign $track(m3,gp) y1 y2
+stack 3 5 -6.65 $y1 -6.15 $y2
+lassign $track(m3,gn) y1 y2
+stack 3 5 6.15 $y1 6.65 $y2
+
+# Feed node A up to the CB top plates
+lassign $track(m1,ap) y1 y2
+stack 3 5 -9.2 $y1 -7.8 $y2
+stack 5 6 -8.97 $y1 -8.03 [expr {$y1 + 0.94}]
+rect metal6 -9.32 [expr {$y1 - 0.35}] -7.68 [expr {$cb_y + 3.0}]
+lassign $track(m1,an) y1 y2
+stack 3 5 7.8 $y1 9.2 $y2
+stack 5 6 8.03 $y1 8.97 [expr {$y1 + 0.94}]
+rect metal6 7.68 [expr {$y1 - 0.35}] 9.32 [expr {$cb_y + 3.0}]
+
+# Input DC blocks beside the core, bottom plates on node A
+set cin_y -12.5
+device cin_p cap_cmim -56.5 $cin_y w 22.3 l 22.3
+device cin_n cap_cmim 33.0 $cin_y w 22.3 l 22.3
+lassign $track(m1,ap) y1 y2
+stack 3 5 -33.5 $y1 -33.1 $y2
+lassign $track(m1,an) y1 y2
+stack 3 5 33.1 $y1 33.5 $y2
+
+# Load resistors RL, two segments a half, alternating
+set rl_y 27.4
+set track(rl,rp) {26.1 26.7}
+set track(rl,rn) {25.2 25.8}
+bus rl rp -26.8 3.8
+bus rl rn -3.8 26.8
+foreach center {-9.6 -3.2 3.2 9.6} side {p n p n} {
+    set left [expr {$center - 2.5}]
+    device rl_${side}_$center rppd $left $rl_y w 5 l 2.8 bar 0 guard 0
+    lassign $track(rl,r$side) y1 y2
+    rect metal2 [expr {$center - 0.5}] $y1 [expr {$center + 0.5}] [expr {$rl_y + 0.2}]
+    rect via2 [expr {$center - 0.5}] $y1 [expr {$center + 0.5}] $y2
+}
+
+# Supply filter resistor RF3
+set rf_x 14.0
+device rf3 rppd $rf_x $rl_y w 10 l 0.88 bar 0 guard 0
+
+# VDD rail over the top ends of RL and RF3
+rect metal2 -12.1 30.5 23.93 31.7
+rect metal2 [expr {$rf_x + 0.07}] [expr {$rl_y + 1.37}] [expr {$rf_x + 9.93}] 31.7
+
+# VDD3 spine from the M3 row to the filter bank
+rect metal3 [expr {$rf_x + 0.07}] [expr {$rl_y + 0.01}] [expr {$rf_x + 9.93}] [expr {$rl_y + 0.37}]
+rect via2 [expr {$rf_x + 0.1}] [expr {$rl_y + 0.01}] [expr {$rf_x + 9.9}] [expr {$rl_y + 0.37}]
+rect metal4 $rf_x [lindex $track(m3,vdd3) 0] [expr {$rf_x + 1.0}] 37.7
+lassign $track(m3,vdd3) y1 y2
+rect via3 $rf_x $y1 [expr {$rf_x + 1.0}] $y2
+rect via3 [expr {$rf_x + 0.1}] [expr {$rl_y + 0.01}] [expr {$rf_x + 0.9}] [expr {$rl_y + 0.37}]
+stack 4 6 [expr {$rf_x + 0.03}] 36.6 [expr {$rf_x + 0.97}] 37.54
+
+# Filter bank, VDD3 on the top plates, VSS on the bottom plates
+set bank_y 40.0
+device cf3 cap_cmim -122.18 $bank_y w 28.82 l 28.82 nx 8 ny 2
+rect metal5 -122.18 38.5 122.18 [expr {$bank_y + 0.3}]
+rect metal6 -121.38 36.0 121.38 [expr {$bank_y - 0.54}]
+mim_tabs -122.18 28.82 8 [expr {$bank_y - 0.7}] [expr {$bank_y + 0.2}]
+
+# Return the substrate ring to the bank's VSS strap
+foreach x1 {-25.2 24.6} {
+    set x2 [expr {$x1 + 0.6}]
+    rect metal2 $x1 24.0 $x2 36.5
+    cut 1 [expr {$x1 + 0.1}] 24.1 [expr {$x2 - 0.1}] 24.5 0.05
+    stack 2 5 [expr {$x1 + 0.05}] 35.3 [expr {$x2 - 0.05}] 36.4
+    rect metal5 [expr {$x1 - 0.1}] 35.3 [expr {$x2 + 0.1}] 38.6
+}
+
+# Bias decoupling banks below the straps
+set decap_top 30.0
+set decap_y [expr {$decap_top - 86.48}]
+set cd3_x 59.5
+set cdcas_x 86.67
+device cd1 cap_cmim -102.44 $decap_y w 19.97 l 19.97 nx 2 ny 4
+device cd3 cap_cmim $cd3_x $decap_y w 19.97 l 19.97 nx 1 ny 4
+device cdcas cap_cmim $cdcas_x $decap_y w 19.97 l 19.97 nx 1 ny 4
+rect metal5 -102.44 [expr {$decap_top - 0.3}] -59.5 38.7
+rect metal5 $cdcas_x [expr {$decap_top - 0.3}] [expr {$cdcas_x + 21.17}] 38.7
+rect metal5 $cd3_x [expr {$decap_top - 0.3}] [expr {$cd3_x + 21.17}] 37.8
+stack 5 6 [expr {$cd3_x + 0.5}] 36.6 [expr {$cd3_x + 20.67}] 37.54
+rect metal6 -101.64 [expr {$decap_y - 3.2}] -60.3 [expr {$decap_y - 0.54}]
+mim_tabs -102.44 19.97 2 [expr {$decap_y - 0.7}] [expr {$decap_y + 0.2}]
+
+# Feed VB3 to the top of its decoupling column
+set feed_y1 31.2
+set feed_y2 32.9
+rect metal3 30.0 31.3 31.7 $vb3_y2
+stack 3 6 30.1 31.55 31.04 32.49
+rect metal6 29.75 $feed_y1 [expr {$cd3_x + 11.4}] $feed_y2
+mim_tabs $cd3_x 19.97 1 [expr {$decap_top - 0.2}] [expr {$feed_y1 + 0.2}]
+
+# Feed VCAS under the VB3 column, then up between the columns
+set riser [expr {$cd3_x + 21.17 + 3.0}]
+rect metal4 30.5 22.0 [expr {$riser + 0.7}] 23.2
+stack 3 4 30.6 $vcas_y1 31.6 $vcas_y2
+stack 4 6 [expr {$riser - 0.47}] 22.1 [expr {$riser + 0.47}] 23.04
+rect metal6 [expr {$riser - 0.82}] 21.75 [expr {$riser + 0.82}] $feed_y2
+rect metal6 [expr {$riser - 0.82}] $feed_y1 [expr {$cdcas_x + 11.4}] $feed_y2
+mim_tabs $cdcas_x 19.97 1 [expr {$decap_top - 0.2}] [expr {$feed_y1 + 0.2}]
+
+# Ports
+pin rfin_p metal6 -50.0 -5.0 -40.0 5.0
+pin rfin_n metal6 40.0 -5.0 50.0 5.0
+lassign $track(m1,ap) y1 y2
+pin ap metal3 -32.0 $y1 -30.0 $y2
+lassign $track(m1,an) y1 y2
+pin an metal3 30.0 $y1 32.0 $y2
+lassign $track(m1,sp) y1 y2
+pin sp metal3 -26.8 $y1 -25.8 $y2
+lassign $track(m1,sn) y1 y2
+pin sn metal3 25.8 $y1 26.8 $y2
+lassign $track(rl,rp) y1 y2
+pin rp metal3 -26.8 $y1 -25.8 $y2
+lassign $track(rl,rn) y1 y2
+pin rn metal3 25.8 $y1 26.8 $y2
+lassign $track(m2,yp) y1 y2
+pin yp metal3 -26.8 $y1 -25.8 $y2
+lassign $track(m2,yn) y1 y2
+pin yn metal3 25.8 $y1 26.8 $y2
+pin vb1 metal6 -90.0 [expr {$decap_y - 3.2}] -70.0 [expr {$decap_y - 0.54}]
+pin vcas metal3 26.0 $vcas_y1 28.0 $vcas_y2
+pin vb3 metal3 -20.0 $vb3_y1 -18.0 $vb3_y2
+pin vdd3 metal6 -40.0 36.0 -30.0 39.0
+pin vdd metal2 -10.0 30.5 -8.0 31.7
+pin vss metal5 -40.0 38.5 -30.0 40.3
+
+# Write the GDS
+select top cell
+gds write lna_stage1
+quit -noprompt
