@@ -44,14 +44,43 @@ xrln2 vdd rn vss rppd w=5u l=2.8u b=0 ; 160 ohm
 
 * filter VDD3 against supply ripple
 xrf3 vdd vdd3 vss rppd w=10u l=0.88u b=0 ; 30 ohm, pole near 265 MHz
-xcf3a vdd3 vss cap_cmim w=57.7u l=57.7u ; 5 pF of 20 pF
-xcf3b vdd3 vss cap_cmim w=57.7u l=57.7u ; 5 pF of 20 pF
-xcf3c vdd3 vss cap_cmim w=57.7u l=57.7u ; 5 pF of 20 pF
-xcf3d vdd3 vss cap_cmim w=57.7u l=57.7u ; 5 pF of 20 pF
+* Each 5 pF group is four 28.82 um units, since a MIM may be 30 um a side at
+* most. The unit size keeps the value of one 57.7 um capacitor, edge included,
+* within 0.02%.
+xcf3a_1 vdd3 vss cap_cmim w=28.82u l=28.82u ; 5 pF of 20 pF
+xcf3a_2 vdd3 vss cap_cmim w=28.82u l=28.82u
+xcf3a_3 vdd3 vss cap_cmim w=28.82u l=28.82u
+xcf3a_4 vdd3 vss cap_cmim w=28.82u l=28.82u
+xcf3b_1 vdd3 vss cap_cmim w=28.82u l=28.82u ; 5 pF of 20 pF
+xcf3b_2 vdd3 vss cap_cmim w=28.82u l=28.82u
+xcf3b_3 vdd3 vss cap_cmim w=28.82u l=28.82u
+xcf3b_4 vdd3 vss cap_cmim w=28.82u l=28.82u
+xcf3c_1 vdd3 vss cap_cmim w=28.82u l=28.82u ; 5 pF of 20 pF
+xcf3c_2 vdd3 vss cap_cmim w=28.82u l=28.82u
+xcf3c_3 vdd3 vss cap_cmim w=28.82u l=28.82u
+xcf3c_4 vdd3 vss cap_cmim w=28.82u l=28.82u
+xcf3d_1 vdd3 vss cap_cmim w=28.82u l=28.82u ; 5 pF of 20 pF
+xcf3d_2 vdd3 vss cap_cmim w=28.82u l=28.82u
+xcf3d_3 vdd3 vss cap_cmim w=28.82u l=28.82u
+xcf3d_4 vdd3 vss cap_cmim w=28.82u l=28.82u
 
 * decouple the bias nodes to the rails of their sources
-xcd1a vb1 vss cap_cmim w=40u l=40u ; 2.4 pF, input common mode
-xcd1b vb1 vss cap_cmim w=40u l=40u ; 2.4 pF, input common mode
-xcdcas vcas vss cap_cmim w=40u l=40u ; 2.4 pF
-xcd3 vb3 vdd3 cap_cmim w=40u l=40u ; 2.4 pF, referred to the M3 sources
+* Each 2.4 pF capacitor is four 19.97 um units, which keep the value of one
+* 40 um capacitor within 0.03%.
+xcd1a_1 vb1 vss cap_cmim w=19.97u l=19.97u ; 2.4 pF, input common mode
+xcd1a_2 vb1 vss cap_cmim w=19.97u l=19.97u
+xcd1a_3 vb1 vss cap_cmim w=19.97u l=19.97u
+xcd1a_4 vb1 vss cap_cmim w=19.97u l=19.97u
+xcd1b_1 vb1 vss cap_cmim w=19.97u l=19.97u ; 2.4 pF, input common mode
+xcd1b_2 vb1 vss cap_cmim w=19.97u l=19.97u
+xcd1b_3 vb1 vss cap_cmim w=19.97u l=19.97u
+xcd1b_4 vb1 vss cap_cmim w=19.97u l=19.97u
+xcdcas_1 vcas vss cap_cmim w=19.97u l=19.97u ; 2.4 pF
+xcdcas_2 vcas vss cap_cmim w=19.97u l=19.97u
+xcdcas_3 vcas vss cap_cmim w=19.97u l=19.97u
+xcdcas_4 vcas vss cap_cmim w=19.97u l=19.97u
+xcd3_1 vb3 vdd3 cap_cmim w=19.97u l=19.97u ; 2.4 pF, referred to the M3 sources
+xcd3_2 vb3 vdd3 cap_cmim w=19.97u l=19.97u
+xcd3_3 vb3 vdd3 cap_cmim w=19.97u l=19.97u
+xcd3_4 vb3 vdd3 cap_cmim w=19.97u l=19.97u
 .ends lna_stage1
