@@ -71,68 +71,82 @@ proc substrate_ring {x1 y1 x2 y2} {
     }
 }
 
-# Row geometry of the 5 um fingers
-set pitch 1.8
-set m1_units 26
-set m2_units 22
+# Row geometry, 5 um fingers
+set unit_gap 1.2
+set m1_units 12
+set m2_units 10
 set m3_units 6
 set m1_y 0.0
-set pmos_y 8.6
-set m2_y 17.2
+set pmos_y 9.0
+set m2_y 17.8
 
-proc nmos_left {units i} {
-    global pitch
-    return [expr {-$units * $pitch / 2.0 + $i * $pitch + 0.24}]
+# Left edge of active unit k of a row of four-finger units
+proc unit_left {units k} {
+    global unit_gap
+    set pitch [expr {2.34 + $unit_gap}]
+    return [expr {($k - ($units - 1) / 2.0) * $pitch - 1.17}]
 }
+
+# Left edges of the two-finger dummies at the ends of a row
+proc dummy_lefts {units} {
+    global unit_gap
+    set first [expr {[unit_left $units 0] - $unit_gap - 1.32}]
+    set last [expr {[unit_left $units [expr {$units - 1}]] + 2.34 + $unit_gap}]
+    return [list $first $last]
+}
+
 proc pmos_left {i} {
-    global pitch m3_units
-    return [expr {-$m3_units * $pitch / 2.0 + $i * $pitch + 0.185}]
-}
-
-# Tell the half of an interleaved unit, or dummy
-proc half {units i} {
-    if {$i == 0 || $i == $units - 1} {return d}
-    return [expr {($i - 1) % 2 == 0 ? "p" : "n"}]
+    global m3_units
+    return [expr {(-$m3_units / 2.0 + $i) * 1.8 + 0.185}]
 }
 
 # Input devices M1, gates at the bottom
-for {set i 0} {$i < $m1_units} {incr i} {
-    device m1_$i sg13_lv_nmos [nmos_left $m1_units $i] $m1_y w 5 l 0.13 nf 2 topc 0 botc 1 conn_gates 1
+for {set k 0} {$k < $m1_units} {incr k} {
+    device m1_$k sg13_lv_nmos [unit_left $m1_units $k] $m1_y w 5 l 0.13 nf 4 topc 0 botc 1 conn_gates 1 \
+        viasrc 0 viadrn 0
+}
+foreach left [dummy_lefts $m1_units] end {left right} {
+    device m1_dummy_$end sg13_lv_nmos $left $m1_y w 5 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 \
+        viasrc 0 viadrn 0 viagate 0
 }
 
 # Cascodes M2, gates at the top
-for {set i 0} {$i < $m2_units} {incr i} {
-    device m2_$i sg13_lv_nmos [nmos_left $m2_units $i] $m2_y w 5 l 0.13 nf 2 topc 1 botc 0 conn_gates 1
+for {set k 0} {$k < $m2_units} {incr k} {
+    device m2_$k sg13_lv_nmos [unit_left $m2_units $k] $m2_y w 5 l 0.13 nf 4 topc 1 botc 0 conn_gates 1 \
+        viasrc 0 viadrn 0
+}
+foreach left [dummy_lefts $m2_units] end {left right} {
+    device m2_dummy_$end sg13_lv_nmos $left $m2_y w 5 l 0.13 nf 2 topc 1 botc 0 conn_gates 1 \
+        viasrc 0 viadrn 0 viagate 0
 }
 
-# Noise-cancelling devices M3, one finger a unit
+# Noise-cancelling devices M3, one finger a unit, dummies at the ends
 for {set i 0} {$i < $m3_units} {incr i} {
-    device m3_$i sg13_lv_pmos [pmos_left $i] $pmos_y w 5 l 0.13 nf 1 topc 0 botc 1
+    set gate_via [expr {($i == 0 || $i == $m3_units - 1) ? 0 : 100}]
+    device m3_$i sg13_lv_pmos [pmos_left $i] $pmos_y w 5 l 0.13 nf 1 topc 0 botc 1 \
+        viasrc 0 viadrn 0 viagate $gate_via
 }
 
-# Bus tracks over the M1 row
-set y0 $m1_y
-set track(m1,sp) [list [expr {$y0 + 0.60}] [expr {$y0 + 1.40}]]
-set track(m1,sn) [list [expr {$y0 + 1.75}] [expr {$y0 + 2.55}]]
-set track(m1,xp) [list [expr {$y0 + 2.90}] [expr {$y0 + 3.70}]]
-set track(m1,xn) [list [expr {$y0 + 4.05}] [expr {$y0 + 4.85}]]
-set track(m1,ap) [list [expr {$y0 - 1.05}] [expr {$y0 - 0.45}]]
-set track(m1,an) [list [expr {$y0 - 1.95}] [expr {$y0 - 1.35}]]
+# Set a bus track at an offset from a row
+proc track_at {row net y0 y1 y2} {
+    global track
+    set track($row,$net) [list [expr {$y0 + $y1}] [expr {$y0 + $y2}]]
+}
 
-# Bus tracks over the M2 row
-set y0 $m2_y
-set track(m2,xp) [list [expr {$y0 + 0.45}] [expr {$y0 + 1.25}]]
-set track(m2,xn) [list [expr {$y0 + 1.60}] [expr {$y0 + 2.40}]]
-set track(m2,yp) [list [expr {$y0 + 2.75}] [expr {$y0 + 3.55}]]
-set track(m2,yn) [list [expr {$y0 + 3.90}] [expr {$y0 + 4.70}]]
-
-# Bus tracks over the M3 row
-set y0 $pmos_y
-set track(m3,vdd3) [list [expr {$y0 + 0.60}] [expr {$y0 + 1.40}]]
-set track(m3,xp) [list [expr {$y0 + 1.75}] [expr {$y0 + 2.55}]]
-set track(m3,xn) [list [expr {$y0 + 2.90}] [expr {$y0 + 3.70}]]
-set track(m3,gp) [list [expr {$y0 - 1.05}] [expr {$y0 - 0.45}]]
-set track(m3,gn) [list [expr {$y0 - 1.95}] [expr {$y0 - 1.35}]]
+# Bus tracks, same half outermost so that the two halves meet only once
+foreach net {xp sp sn xn} y1 {0.60 1.95 3.30 4.65} {
+    track_at m1 $net $m1_y $y1 [expr {$y1 + 0.6}]
+}
+track_at m1 ap $m1_y -1.25 -0.65
+track_at m1 an $m1_y -2.60 -2.00
+foreach net {xp yp yn xn} y1 {0.35 1.70 3.05 4.40} {
+    track_at m2 $net $m2_y $y1 [expr {$y1 + 0.6}]
+}
+foreach net {xp vdd3 xn} y1 {0.60 1.95 3.30} {
+    track_at m3 $net $pmos_y $y1 [expr {$y1 + 0.6}]
+}
+track_at m3 gp $pmos_y -1.25 -0.65
+track_at m3 gn $pmos_y -2.60 -2.00
 
 # Draw a metal3 bus on a track
 proc bus {row net x1 x2} {
@@ -141,107 +155,89 @@ proc bus {row net x1 x2} {
     rect metal3 $x1 $y1 $x2 $y2
 }
 
-# Drop a via2 from a generator strip onto a bus
-proc tap {row net x1 x2} {
+# Join a metal1 finger strip to a bus, at the bus only
+proc column_tap {row net x1} {
     global track
     lassign $track($row,$net) y1 y2
+    set x2 [expr {$x1 + 0.2}]
+    rect metal2 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
+    rect via1 $x1 $y1 $x2 $y2
     rect via2 $x1 $y1 $x2 $y2
 }
-
-# Source and drain strips of a 5 um finger unit, relative to its left edge
-set strip(s0) {0.05 0.25}
-set strip(d) {0.56 0.76}
-set strip(s1) {1.07 1.27}
-proc strip_tap {row net left which} {
-    global strip
-    lassign $strip($which) a b
-    tap $row $net [expr {$left + $a}] [expr {$left + $b}]
+proc nmos_tap {row net left column} {
+    column_tap $row $net [expr {$left + 0.05 + 0.51 * $column}]
 }
 
-# Wire the M1 row
-set m1_edge [expr {$m1_units * $pitch / 2.0}]
+# Wire the M1 row, drains on the inner columns
+lassign [dummy_lefts $m1_units] dummy_first dummy_last
+set m1_edge [expr {$dummy_last + 1.32}]
 bus m1 sp -26.8 $m1_edge
 bus m1 sn [expr {-$m1_edge}] 26.8
 bus m1 xp [expr {-$m1_edge}] $m1_edge
 bus m1 xn [expr {-$m1_edge}] $m1_edge
 bus m1 ap -34.2 $m1_edge
 bus m1 an [expr {-$m1_edge}] 34.2
-for {set i 0} {$i < $m1_units} {incr i} {
-    set left [nmos_left $m1_units $i]
-    set side [half $m1_units $i]
-    if {$side eq "d"} {
-        rect metal1 $left [expr {$m1_y + 0.07}] [expr {$left + 1.32}] [expr {$m1_y + 5.30}]
-        if {$i == 0} {
-            rect metal1 -24.8 [expr {$m1_y + 2.0}] $left [expr {$m1_y + 3.0}]
-        } else {
-            rect metal1 [expr {$left + 1.32}] [expr {$m1_y + 2.0}] 24.8 [expr {$m1_y + 3.0}]
-        }
-        continue
-    }
-    strip_tap m1 s$side $left s0
-    strip_tap m1 s$side $left s1
-    strip_tap m1 x$side $left d
+for {set k 0} {$k < $m1_units} {incr k} {
+    set left [unit_left $m1_units $k]
+    set side [expr {$k % 2 == 0 ? "p" : "n"}]
+    foreach column {0 2 4} {nmos_tap m1 s$side $left $column}
+    foreach column {1 3} {nmos_tap m1 x$side $left $column}
     lassign $track(m1,a$side) y1 y2
-    rect metal2 [expr {$left + 0.45}] $y1 [expr {$left + 0.87}] [expr {$m1_y + 0.2}]
-    rect via2 [expr {$left + 0.45}] $y1 [expr {$left + 0.87}] $y2
+    set center [expr {$left + 1.17}]
+    rect metal2 [expr {$center - 0.21}] $y1 [expr {$center + 0.21}] [expr {$m1_y + 0.2}]
+    rect via2 [expr {$center - 0.21}] $y1 [expr {$center + 0.21}] $y2
+}
+foreach left [list $dummy_first $dummy_last] ring {-24.8 24.8} {
+    rect metal1 $left [expr {$m1_y + 0.07}] [expr {$left + 1.32}] [expr {$m1_y + 5.30}]
+    rect metal1 [expr {min($ring, $left + 0.3)}] [expr {$m1_y + 2.0}] [expr {max($ring, $left + 1.0)}] [expr {$m1_y + 3.0}]
 }
 
-# Wire the M2 row
-set m2_edge [expr {$m2_units * $pitch / 2.0}]
-bus m2 xp -21.9 $m2_edge
-bus m2 xn [expr {-$m2_edge}] 21.9
+# Wire the M2 row, sources on the inner columns
+lassign [dummy_lefts $m2_units] dummy_first dummy_last
+set m2_edge [expr {$dummy_last + 1.32}]
+bus m2 xp -20.3 [expr {[unit_left $m2_units [expr {$m2_units - 1}]] + 2.34}]
+bus m2 xn [expr {-[unit_left $m2_units [expr {$m2_units - 1}]] - 2.34}] 20.3
 bus m2 yp -26.8 $m2_edge
 bus m2 yn [expr {-$m2_edge}] 26.8
-for {set i 0} {$i < $m2_units} {incr i} {
-    set left [nmos_left $m2_units $i]
-    set side [half $m2_units $i]
-    if {$side eq "d"} {
-        rect metal1 [expr {$left + 0.02}] [expr {$m2_y + 0.25}] [expr {$left + 1.30}] [expr {$m2_y + 5.505}]
-        if {$i == 0} {
-            rect metal1 -24.8 [expr {$m2_y + 2.0}] [expr {$left + 0.3}] [expr {$m2_y + 3.0}]
-        } else {
-            rect metal1 [expr {$left + 1.0}] [expr {$m2_y + 2.0}] 24.8 [expr {$m2_y + 3.0}]
-        }
-        continue
-    }
-    strip_tap m2 x$side $left s0
-    strip_tap m2 x$side $left s1
-    strip_tap m2 y$side $left d
+for {set k 0} {$k < $m2_units} {incr k} {
+    set left [unit_left $m2_units $k]
+    set side [expr {$k % 2 == 0 ? "p" : "n"}]
+    foreach column {0 2 4} {nmos_tap m2 y$side $left $column}
+    foreach column {1 3} {nmos_tap m2 x$side $left $column}
+}
+foreach left [list $dummy_first $dummy_last] ring {-24.8 24.8} {
+    rect metal1 [expr {$left + 0.02}] [expr {$m2_y + 0.25}] [expr {$left + 1.30}] [expr {$m2_y + 5.505}]
+    rect metal1 [expr {min($ring, $left + 0.3)}] [expr {$m2_y + 2.0}] [expr {max($ring, $left + 1.0)}] [expr {$m2_y + 3.0}]
 }
 
-# Tie the cascode gates to VCAS
-set first [nmos_left $m2_units 1]
-set last [nmos_left $m2_units [expr {$m2_units - 2}]]
-rect metal2 [expr {$first + 0.15}] [expr {$m2_y + 5.255}] [expr {$last + 1.17}] [expr {$m2_y + 5.545}]
-set vcas_y1 [expr {$m2_y + 5.10}]
-set vcas_y2 [expr {$m2_y + 5.70}]
-rect via2 [expr {$last + 0.45}] [expr {$m2_y + 5.255}] [expr {$last + 1.05}] [expr {$m2_y + 5.545}]
-rect metal3 [expr {$last + 0.39}] $vcas_y1 31.7 $vcas_y2
+# Tie the cascode gates to VCAS, over the right dummy
+set vcas_y1 [expr {$m2_y + 5.255}]
+set vcas_y2 [expr {$m2_y + 5.545}]
+rect metal2 [expr {[unit_left $m2_units 0] + 0.15}] $vcas_y1 31.7 $vcas_y2
 
 # Wire the M3 row, sources to VDD3
-bus m3 vdd3 -5.6 15.1
 bus m3 xp -5.6 5.6
+bus m3 vdd3 -5.6 15.1
 bus m3 xn -5.6 5.6
 bus m3 gp -29.1 1.3
 bus m3 gn -1.3 29.1
 for {set i 0} {$i < $m3_units} {incr i} {
     set left [pmos_left $i]
-    set side [half $m3_units $i]
-    set col_a [list [expr {$left + 0.36}] [expr {$left + 0.56}]]
-    set col_b [list [expr {$left + 0.87}] [expr {$left + 1.07}]]
-    if {$side eq "d"} {
+    set col_a [expr {$left + 0.36}]
+    set col_b [expr {$left + 0.87}]
+    if {$i == 0 || $i == $m3_units - 1} {
         rect metal1 [expr {$left + 0.33}] [expr {$pmos_y + 0.045}] [expr {$left + 1.10}] [expr {$pmos_y + 5.30}]
-        rect metal2 [expr {$left + 0.33}] [expr {$pmos_y + 0.005}] [expr {$left + 1.10}] [expr {$pmos_y + 0.295}]
-        tap m3 vdd3 {*}$col_a
-        tap m3 vdd3 {*}$col_b
+        column_tap m3 vdd3 $col_a
+        column_tap m3 vdd3 $col_b
         continue
     }
+    set side [expr {$i % 2 == 1 ? "p" : "n"}]
     if {$side eq "p"} {
-        tap m3 vdd3 {*}$col_a
-        tap m3 xp {*}$col_b
+        column_tap m3 vdd3 $col_a
+        column_tap m3 xp $col_b
     } else {
-        tap m3 xn {*}$col_a
-        tap m3 vdd3 {*}$col_b
+        column_tap m3 xn $col_a
+        column_tap m3 vdd3 $col_b
     }
     lassign $track(m3,g$side) y1 y2
     rect metal2 [expr {$left + 0.505}] $y1 [expr {$left + 0.925}] [expr {$pmos_y + 0.2}]
@@ -259,7 +255,7 @@ rect metal4 -0.3 $y1 0.3 [expr {$pmos_y + 6.9}]
 rect via3 -0.3 $y1 0.3 $y2
 
 # Join the cascode nodes X of the three rows
-foreach x {3.6 12.6 21.6} {
+foreach x {3.9 12.0 20.0} {
     foreach side {p n} sign {-1 1} {
         set xc [expr {$sign * $x}]
         set x1 [expr {$xc - 0.3}]
@@ -274,20 +270,20 @@ foreach x {3.6 12.6 21.6} {
 }
 
 # Substrate ring around the transistors
-substrate_ring -25.2 -3.2 25.2 24.6
+substrate_ring -25.2 -3.8 25.2 24.6
 
 # Gate resistors Rb3, VB3 at the top
-set rb_y 7.4
+set rb_y 7.8
 device rb3_p rppd -29.0 $rb_y w 1 l 24 bar 0 guard 0
 device rb3_n rppd 28.0 $rb_y w 1 l 24 bar 0 guard 0
 lassign $track(m3,gp) y1 y2
 rect metal2 -29.0 $rb_y -28.0 $y2
-rect via2 -28.9 $y1 -28.1 $y2
+rect via2 -28.9 $rb_y -28.1 $y2
 lassign $track(m3,gn) y1 y2
 rect metal2 28.0 $y1 29.0 [expr {$rb_y + 0.375}]
 rect via2 28.1 $y1 28.9 $y2
-set vb3_y1 32.7
-set vb3_y2 33.3
+set vb3_y1 33.0
+set vb3_y2 33.6
 rect metal3 -29.1 $vb3_y1 31.7 $vb3_y2
 foreach x {-29.0 28.0} {
     rect metal2 $x [expr {$rb_y + 24.485}] [expr {$x + 1.0}] $vb3_y2
@@ -394,10 +390,10 @@ mim_tabs $cd3_x 19.97 1 [expr {$decap_top - 0.2}] [expr {$feed_y1 + 0.2}]
 
 # Feed VCAS under the VB3 column, then up between the columns
 set riser [expr {$cd3_x + 21.17 + 3.0}]
-rect metal4 30.5 22.0 [expr {$riser + 0.7}] 23.2
-stack 3 4 30.6 $vcas_y1 31.6 $vcas_y2
-stack 4 6 [expr {$riser - 0.47}] 22.1 [expr {$riser + 0.47}] 23.04
-rect metal6 [expr {$riser - 0.82}] 21.75 [expr {$riser + 0.82}] $feed_y2
+rect metal4 30.5 22.6 [expr {$riser + 0.7}] 23.8
+stack 2 4 30.6 $vcas_y1 31.6 $vcas_y2
+stack 4 6 [expr {$riser - 0.47}] 22.7 [expr {$riser + 0.47}] 23.64
+rect metal6 [expr {$riser - 0.82}] 22.35 [expr {$riser + 0.82}] $feed_y2
 rect metal6 [expr {$riser - 0.82}] $feed_y1 [expr {$cdcas_x + 11.4}] $feed_y2
 mim_tabs $cdcas_x 19.97 1 [expr {$decap_top - 0.2}] [expr {$feed_y1 + 0.2}]
 
@@ -421,7 +417,7 @@ pin yp metal3 -26.8 $y1 -25.8 $y2
 lassign $track(m2,yn) y1 y2
 pin yn metal3 25.8 $y1 26.8 $y2
 pin vb1 metal6 -90.0 [expr {$decap_y - 3.2}] -70.0 [expr {$decap_y - 0.54}]
-pin vcas metal3 26.0 $vcas_y1 28.0 $vcas_y2
+pin vcas metal2 26.0 $vcas_y1 28.0 $vcas_y2
 pin vb3 metal3 -20.0 $vb3_y1 -18.0 $vb3_y2
 pin vdd3 metal6 -40.0 36.0 -30.0 39.0
 pin vdd metal2 -10.0 30.5 -8.0 31.7
