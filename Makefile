@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := $(basename $(notdir $(wildcard layout/lna_*.tcl)))
 
-.PHONY: all typical test check layout signoff study plots trim-table clean
+.PHONY: all typical test check layout layout-pictures signoff study plots trim-table clean
 
 all: typical
 
@@ -43,6 +43,13 @@ build/gds/%.gds: layout/%.tcl layout/add_extblock.py
 	@test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; echo "no GDS for $*"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/add_extblock.py build/layout/$*/$*.gds
 	cp build/layout/$*/$*.gds $@
+
+# pictures of the drawn blocks
+layout-pictures: $(LAYOUTS:%=build/png/%.png)
+
+build/png/%.png: build/gds/%.gds layout/render.py
+	@mkdir -p build/png
+	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
 # what CI runs
 test: check layout signoff

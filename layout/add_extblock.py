@@ -1,4 +1,4 @@
-"""Add EXTBlock over poly resistors in a GDS written by Magic."""
+"""EXTBlock for the poly resistors of a Magic GDS."""
 
 import sys
 
@@ -17,7 +17,9 @@ def add_extblock(path):
     block = layout.layer(*EXTBLOCK)
     added = 0
 
-    # Cover each resistor's own pSD with EXTBlock, in the cell that draws it
+    # Cover the pSD of each resistor, in the cell that draws it
+    # Magic writes rppd without EXTBlock, which the kit's rules and LVS need over
+    # the whole resistor.
     for cell in layout.each_cell():
         resistors = db.Region(cell.shapes(marker))
         if resistors.is_empty():
@@ -35,4 +37,4 @@ if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: add_extblock.py FILE.gds")
     count = add_extblock(sys.argv[1])
-    print(f"added EXTBlock in {count} poly resistor cells of {sys.argv[1]}")
+    print(f"added {count} EXTBlock boxes to {sys.argv[1]}")

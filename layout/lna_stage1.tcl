@@ -23,7 +23,7 @@ proc cut {level x1 y1 x2 y2 {lower 0.06} {upper 0.06}} {
     rect via$level $x1 $y1 $x2 $y2
 }
 
-# Draw vias from metal bottom up to metal top
+# Stack vias between two metals
 proc stack {bottom top x1 y1 x2 y2} {
     for {set level $bottom} {$level < $top} {incr level} {
         if {$level == 5} {
@@ -43,7 +43,7 @@ proc mim_tabs {x0 unit columns y1 y2} {
     }
 }
 
-# Place a generated device with its lower left corner at x y
+# Place a device by its lower left corner
 proc device {name generator x y args} {
     box 0 0 0 0
     magic::gencell sg13g2::$generator $name {*}$args
@@ -71,7 +71,7 @@ proc substrate_ring {x1 y1 x2 y2} {
     }
 }
 
-# Row geometry, 5 um fingers
+# Set the row geometry
 set unit_gap 1.2
 set m1_units 12
 set m2_units 10
@@ -80,14 +80,14 @@ set m1_y 0.0
 set pmos_y 9.0
 set m2_y 17.8
 
-# Left edge of active unit k of a row of four-finger units
+# Find the left edge of unit k
 proc unit_left {units k} {
     global unit_gap
     set pitch [expr {2.34 + $unit_gap}]
     return [expr {($k - ($units - 1) / 2.0) * $pitch - 1.17}]
 }
 
-# Left edges of the two-finger dummies at the ends of a row
+# Find the dummy positions
 proc dummy_lefts {units} {
     global unit_gap
     set first [expr {[unit_left $units 0] - $unit_gap - 1.32}]
@@ -100,7 +100,10 @@ proc pmos_left {i} {
     return [expr {(-$m3_units / 2.0 + $i) * 1.8 + 0.185}]
 }
 
-# Input devices M1, gates at the bottom
+# Place M1, gates at the bottom
+# Each unit holds four fingers of one half, 1.2 um from the next unit, with no
+# Metal2 on its strips. Full Metal2 strips and closer units put about 65 fF more
+# on each node X.
 for {set k 0} {$k < $m1_units} {incr k} {
     device m1_$k sg13_lv_nmos [unit_left $m1_units $k] $m1_y w 5 l 0.13 nf 4 topc 0 botc 1 conn_gates 1 \
         viasrc 0 viadrn 0
@@ -110,7 +113,8 @@ foreach left [dummy_lefts $m1_units] end {left right} {
         viasrc 0 viadrn 0 viagate 0
 }
 
-# Cascodes M2, gates at the top
+# Place M2, gates at the top
+# The dummies get no Metal2 on their gates, so that the VCAS strip can cross one.
 for {set k 0} {$k < $m2_units} {incr k} {
     device m2_$k sg13_lv_nmos [unit_left $m2_units $k] $m2_y w 5 l 0.13 nf 4 topc 1 botc 0 conn_gates 1 \
         viasrc 0 viadrn 0
@@ -120,7 +124,7 @@ foreach left [dummy_lefts $m2_units] end {left right} {
         viasrc 0 viadrn 0 viagate 0
 }
 
-# Noise-cancelling devices M3, one finger a unit, dummies at the ends
+# Place M3, one finger a unit
 for {set i 0} {$i < $m3_units} {incr i} {
     set gate_via [expr {($i == 0 || $i == $m3_units - 1) ? 0 : 100}]
     device m3_$i sg13_lv_pmos [pmos_left $i] $pmos_y w 5 l 0.13 nf 1 topc 0 botc 1 \
@@ -133,7 +137,9 @@ proc track_at {row net y0 y1 y2} {
     set track($row,$net) [list [expr {$y0 + $y1}] [expr {$y0 + $y2}]]
 }
 
-# Bus tracks, same half outermost so that the two halves meet only once
+# Order the bus tracks
+# The outer tracks of a row belong to one half each, which leaves one place in
+# the row where the two halves run side by side.
 foreach net {xp sp sn xn} y1 {0.60 1.95 3.30 4.65} {
     track_at m1 $net $m1_y $y1 [expr {$y1 + 0.6}]
 }
@@ -155,7 +161,7 @@ proc bus {row net x1 x2} {
     rect metal3 $x1 $y1 $x2 $y2
 }
 
-# Join a metal1 finger strip to a bus, at the bus only
+# Tap a finger strip onto a bus
 proc column_tap {row net x1} {
     global track
     lassign $track($row,$net) y1 y2
@@ -193,6 +199,7 @@ foreach left [list $dummy_first $dummy_last] ring {-24.8 24.8} {
 }
 
 # Wire the M2 row, sources on the inner columns
+# Node X takes the inner columns because two fingers share each of them.
 lassign [dummy_lefts $m2_units] dummy_first dummy_last
 set m2_edge [expr {$dummy_last + 1.32}]
 bus m2 xp -20.3 [expr {[unit_left $m2_units [expr {$m2_units - 1}]] + 2.34}]
@@ -210,7 +217,7 @@ foreach left [list $dummy_first $dummy_last] ring {-24.8 24.8} {
     rect metal1 [expr {min($ring, $left + 0.3)}] [expr {$m2_y + 2.0}] [expr {max($ring, $left + 1.0)}] [expr {$m2_y + 3.0}]
 }
 
-# Tie the cascode gates to VCAS, over the right dummy
+# Tie the cascode gates to VCAS
 set vcas_y1 [expr {$m2_y + 5.255}]
 set vcas_y2 [expr {$m2_y + 5.545}]
 rect metal2 [expr {[unit_left $m2_units 0] + 0.15}] $vcas_y1 31.7 $vcas_y2
@@ -244,7 +251,7 @@ for {set i 0} {$i < $m3_units} {incr i} {
     rect via2 [expr {$left + 0.505}] $y1 [expr {$left + 0.925}] $y2
 }
 
-# Well and well tie of the M3 row
+# Draw the M3 well and tie
 rect nwell -5.6 [expr {$pmos_y + 0.06}] 5.6 [expr {$pmos_y + 7.6}]
 rect nsd -5.0 [expr {$pmos_y + 6.1}] 5.0 [expr {$pmos_y + 7.1}]
 rect metal1 -4.88 [expr {$pmos_y + 6.17}] 4.88 [expr {$pmos_y + 7.03}]
@@ -269,10 +276,10 @@ foreach x {3.9 12.0 20.0} {
     }
 }
 
-# Substrate ring around the transistors
+# Ring the transistors with substrate ties
 substrate_ring -25.2 -3.8 25.2 24.6
 
-# Gate resistors Rb3, VB3 at the top
+# Place Rb3, VB3 at the top
 set rb_y 7.8
 device rb3_p rppd -29.0 $rb_y w 1 l 24 bar 0 guard 0
 device rb3_n rppd 28.0 $rb_y w 1 l 24 bar 0 guard 0
@@ -290,7 +297,7 @@ foreach x {-29.0 28.0} {
     rect via2 [expr {$x + 0.1}] $vb3_y1 [expr {$x + 0.9}] $vb3_y2
 }
 
-# Coupling capacitors CB beside the M3 row
+# Place CB beside the M3 row
 set cb_y 6.3
 device cb_p cap_cmim -10.9 $cb_y w 3.6 l 3.6
 device cb_n cap_cmim 6.1 $cb_y w 3.6 l 3.6
@@ -309,7 +316,7 @@ stack 3 5 7.8 $y1 9.2 $y2
 stack 5 6 8.03 $y1 8.97 [expr {$y1 + 0.94}]
 rect metal6 7.68 [expr {$y1 - 0.35}] 9.32 [expr {$cb_y + 3.0}]
 
-# Input DC blocks beside the core, bottom plates on node A
+# Place the input DC blocks
 set cin_y -12.5
 device cin_p cap_cmim -56.5 $cin_y w 22.3 l 22.3
 device cin_n cap_cmim 33.0 $cin_y w 22.3 l 22.3
@@ -318,7 +325,7 @@ stack 3 5 -33.5 $y1 -33.1 $y2
 lassign $track(m1,an) y1 y2
 stack 3 5 33.1 $y1 33.5 $y2
 
-# Load resistors RL, two segments a half, alternating
+# Place RL, halves alternating
 set rl_y 27.4
 set track(rl,rp) {26.1 26.7}
 set track(rl,rn) {25.2 25.8}
@@ -332,15 +339,15 @@ foreach center {-9.6 -3.2 3.2 9.6} side {p n p n} {
     rect via2 [expr {$center - 0.5}] $y1 [expr {$center + 0.5}] $y2
 }
 
-# Supply filter resistor RF3
+# Place RF3
 set rf_x 14.0
 device rf3 rppd $rf_x $rl_y w 10 l 0.88 bar 0 guard 0
 
-# VDD rail over the top ends of RL and RF3
+# Draw the VDD rail
 rect metal2 -12.1 30.5 23.93 31.7
 rect metal2 [expr {$rf_x + 0.07}] [expr {$rl_y + 1.37}] [expr {$rf_x + 9.93}] 31.7
 
-# VDD3 spine from the M3 row to the filter bank
+# Run VDD3 up to the bank
 rect metal3 [expr {$rf_x + 0.07}] [expr {$rl_y + 0.01}] [expr {$rf_x + 9.93}] [expr {$rl_y + 0.37}]
 rect via2 [expr {$rf_x + 0.1}] [expr {$rl_y + 0.01}] [expr {$rf_x + 9.9}] [expr {$rl_y + 0.37}]
 rect metal4 $rf_x [lindex $track(m3,vdd3) 0] [expr {$rf_x + 1.0}] 37.7
@@ -349,7 +356,9 @@ rect via3 $rf_x $y1 [expr {$rf_x + 1.0}] $y2
 rect via3 [expr {$rf_x + 0.1}] [expr {$rl_y + 0.01}] [expr {$rf_x + 0.9}] [expr {$rl_y + 0.37}]
 stack 4 6 [expr {$rf_x + 0.03}] 36.6 [expr {$rf_x + 0.97}] 37.54
 
-# Filter bank, VDD3 on the top plates, VSS on the bottom plates
+# Place the VDD3 filter bank
+# The TopMetal1 strap stops 1.64 um short of the plates and meets them through
+# lengthened tabs, because a narrower gap is a notch under TM1.b.
 set bank_y 40.0
 device cf3 cap_cmim -122.18 $bank_y w 28.82 l 28.82 nx 8 ny 2
 rect metal5 -122.18 38.5 122.18 [expr {$bank_y + 0.3}]
@@ -365,7 +374,7 @@ foreach x1 {-25.2 24.6} {
     rect metal5 [expr {$x1 - 0.1}] 35.3 [expr {$x2 + 0.1}] 38.6
 }
 
-# Bias decoupling banks below the straps
+# Place the bias decoupling banks
 set decap_top 30.0
 set decap_y [expr {$decap_top - 86.48}]
 set cd3_x 59.5
@@ -397,7 +406,7 @@ rect metal6 [expr {$riser - 0.82}] 22.35 [expr {$riser + 0.82}] $feed_y2
 rect metal6 [expr {$riser - 0.82}] $feed_y1 [expr {$cdcas_x + 11.4}] $feed_y2
 mim_tabs $cdcas_x 19.97 1 [expr {$decap_top - 0.2}] [expr {$feed_y1 + 0.2}]
 
-# Ports
+# Label the ports
 pin rfin_p metal6 -50.0 -5.0 -40.0 5.0
 pin rfin_n metal6 40.0 -5.0 50.0 5.0
 lassign $track(m1,ap) y1 y2
