@@ -77,8 +77,8 @@ set m1_units 12
 set m2_units 10
 set m3_units 6
 set m1_y 0.0
-set pmos_y 9.0
-set m2_y 17.8
+set pmos_y 10.5
+set m2_y [expr {$pmos_y + 8.8}]
 
 # Find the left edge of unit k
 proc unit_left {units k} {
@@ -100,34 +100,48 @@ proc pmos_left {i} {
     return [expr {(-$m3_units / 2.0 + $i) * 1.8 + 0.185}]
 }
 
-# Place M1, gates at the bottom
-# Each unit holds four fingers of one half, 1.2 um from the next unit, with no
-# Metal2 on its strips. Full Metal2 strips and closer units put about 65 fF more
-# on each node X.
+# Tell the half of unit k
+proc half {k} {
+    return [expr {$k % 2 == 0 ? "p" : "n"}]
+}
+
+# Find the span of one half's units
+proc half_span {units side} {
+    set lefts {}
+    for {set k 0} {$k < $units} {incr k} {
+        if {[half $k] eq $side} {lappend lefts [unit_left $units $k]}
+    }
+    return [list [lindex $lefts 0] [expr {[lindex $lefts end] + 2.34}]]
+}
+
+# Place M1, gates at the top
+# Each unit holds four fingers of one half, 1.2 um from the next unit, with
+# Metal2 only on part of its source strips. Full Metal2 strips and closer units
+# put about 65 fF more on each node X.
 for {set k 0} {$k < $m1_units} {incr k} {
-    device m1_$k sg13_lv_nmos [unit_left $m1_units $k] $m1_y w 5 l 0.13 nf 4 topc 0 botc 1 conn_gates 1 \
+    device m1_$k sg13_lv_nmos [unit_left $m1_units $k] $m1_y w 5 l 0.13 nf 4 topc 1 botc 0 conn_gates 1 \
         viasrc 0 viadrn 0
 }
 foreach left [dummy_lefts $m1_units] end {left right} {
-    device m1_dummy_$end sg13_lv_nmos $left $m1_y w 5 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 \
+    device m1_dummy_$end sg13_lv_nmos $left $m1_y w 5 l 0.13 nf 2 topc 1 botc 0 conn_gates 1 \
         viasrc 0 viadrn 0 viagate 0
 }
 
-# Place M2, gates at the top
+# Place M2, gates at the bottom
 # The dummies get no Metal2 on their gates, so that the VCAS strip can cross one.
 for {set k 0} {$k < $m2_units} {incr k} {
-    device m2_$k sg13_lv_nmos [unit_left $m2_units $k] $m2_y w 5 l 0.13 nf 4 topc 1 botc 0 conn_gates 1 \
+    device m2_$k sg13_lv_nmos [unit_left $m2_units $k] $m2_y w 5 l 0.13 nf 4 topc 0 botc 1 conn_gates 1 \
         viasrc 0 viadrn 0
 }
 foreach left [dummy_lefts $m2_units] end {left right} {
-    device m2_dummy_$end sg13_lv_nmos $left $m2_y w 5 l 0.13 nf 2 topc 1 botc 0 conn_gates 1 \
+    device m2_dummy_$end sg13_lv_nmos $left $m2_y w 5 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 \
         viasrc 0 viadrn 0 viagate 0
 }
 
 # Place M3, one finger a unit
 for {set i 0} {$i < $m3_units} {incr i} {
     set gate_via [expr {($i == 0 || $i == $m3_units - 1) ? 0 : 100}]
-    device m3_$i sg13_lv_pmos [pmos_left $i] $pmos_y w 5 l 0.13 nf 1 topc 0 botc 1 \
+    device m3_$i sg13_lv_pmos [pmos_left $i] $pmos_y w 5 l 0.13 nf 1 topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate $gate_via
 }
 
@@ -137,31 +151,34 @@ proc track_at {row net y0 y1 y2} {
     set track($row,$net) [list [expr {$y0 + $y1}] [expr {$y0 + $y2}]]
 }
 
-# Order the bus tracks
-# The outer tracks of a row belong to one half each, which leaves one place in
-# the row where the two halves run side by side.
-foreach net {xp sp sn xn} y1 {0.60 1.95 3.30 4.65} {
-    track_at m1 $net $m1_y $y1 [expr {$y1 + 0.6}]
-}
-track_at m1 ap $m1_y -1.25 -0.65
-track_at m1 an $m1_y -2.60 -2.00
-foreach net {xp yp yn xn} y1 {0.35 1.70 3.05 4.40} {
-    track_at m2 $net $m2_y $y1 [expr {$y1 + 0.6}]
-}
-foreach net {xp vdd3 xn} y1 {0.60 1.95 3.30} {
-    track_at m3 $net $pmos_y $y1 [expr {$y1 + 0.6}]
-}
-track_at m3 gp $pmos_y -1.25 -0.65
-track_at m3 gn $pmos_y -2.60 -2.00
+# Set the bus tracks
+# Sources of M1 and drains of M2 leave their fingers in Metal1 combs for buses
+# beside the rows. Each bus is 2.2 um wide, which holds 4.2 mA (the most a half
+# draws at any crossing) within 2 mA/um. Only node X is tapped over the fingers.
+track_at m1 xp $m1_y 0.45 1.45
+track_at m1 xn $m1_y 3.85 4.85
+track_at m1 sp $m1_y -2.90 -0.70
+track_at m1 sn $m1_y -5.70 -3.50
+track_at m1 an $m1_y 6.60 7.20
+track_at m1 ap $m1_y 7.95 8.55
+track_at m3 xp $pmos_y 0.60 1.20
+track_at m3 vdd3 $pmos_y 1.95 2.55
+track_at m3 xn $pmos_y 3.30 3.90
+track_at m3 gp $pmos_y 6.30 6.90
+track_at m3 gn $pmos_y 7.65 8.25
+track_at m2 xp $m2_y 0.55 1.55
+track_at m2 xn $m2_y 4.15 5.15
+track_at m2 yp $m2_y 6.10 8.30
+track_at m2 yn $m2_y 8.90 11.10
 
-# Draw a metal3 bus on a track
-proc bus {row net x1 x2} {
+# Draw a bus on a track
+proc bus {row net x1 x2 {layer metal3}} {
     global track
     lassign $track($row,$net) y1 y2
-    rect metal3 $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
 }
 
-# Tap a finger strip onto a bus
+# Tap a finger strip onto a metal3 bus
 proc column_tap {row net x1} {
     global track
     lassign $track($row,$net) y1 y2
@@ -174,52 +191,88 @@ proc nmos_tap {row net left column} {
     column_tap $row $net [expr {$left + 0.05 + 0.51 * $column}]
 }
 
+# Run a finger strip out to a bus beside the row
+# A middle strip carries two fingers, over 1 mA/um in Metal1 alone, so Metal2
+# doubles the 2 um of it nearest the bus and its comb is wider past the fingers.
+proc comb {row net left column edge bridge level} {
+    global track
+    lassign $track($row,$net) y1 y2
+    set x1 [expr {$left + 0.02 + 0.51 * $column}]
+    set x2 [expr {$x1 + 0.26}]
+    set v1 [expr {$x1 + 0.03}]
+    set v2 [expr {$x2 - 0.03}]
+    set down [expr {$y1 < $edge}]
+    set near [expr {$down ? $y1 + 0.05 : $y2 - 0.05}]
+    set clear [expr {$down ? $edge - 0.3 : $edge + 0.3}]
+    rect metal1 $x1 [expr {min($near, $edge)}] $x2 [expr {max($near, $edge)}]
+    if {$column == 2} {
+        set far [expr {$down ? $bridge + 2.0 : $bridge - 2.0}]
+        rect metal2 $v1 [expr {min($bridge, $far) - 0.05}] $v2 [expr {max($bridge, $far) + 0.05}]
+        rect via1 $v1 [expr {min($bridge, $far)}] $v2 [expr {max($bridge, $far)}]
+    }
+    if {$level == 2 && $column == 2} {
+        rect metal2 $v1 [expr {min($near, $bridge)}] $v2 [expr {max($near, $bridge)}]
+    }
+    if {$level == 3} {
+        if {$column == 2} {
+            rect metal1 [expr {$x1 - 0.08}] [expr {min($near, $clear)}] [expr {$x2 + 0.08}] [expr {max($near, $clear)}]
+        }
+        rect metal2 [expr {$v1 - 0.05}] [expr {$y1 + 0.1}] [expr {$v2 + 0.05}] [expr {$y2 - 0.1}]
+        rect via2 $v1 [expr {$y1 + 0.1}] $v2 [expr {$y2 - 0.1}]
+    }
+    rect via1 $v1 [expr {$y1 + 0.1}] $v2 [expr {$y2 - 0.1}]
+}
+
 # Wire the M1 row, drains on the inner columns
+lassign [half_span $m1_units p] p_first p_last
+lassign [half_span $m1_units n] n_first n_last
 lassign [dummy_lefts $m1_units] dummy_first dummy_last
-set m1_edge [expr {$dummy_last + 1.32}]
-bus m1 sp -26.8 $m1_edge
-bus m1 sn [expr {-$m1_edge}] 26.8
-bus m1 xp [expr {-$m1_edge}] $m1_edge
-bus m1 xn [expr {-$m1_edge}] $m1_edge
-bus m1 ap -34.2 $m1_edge
-bus m1 an [expr {-$m1_edge}] 34.2
+bus m1 sp -26.8 $p_last metal2
+bus m1 sn $n_first 26.8
+bus m1 xp [expr {$dummy_first + 1.32}] $p_last
+bus m1 xn $n_first [expr {$dummy_last}]
+bus m1 an $n_first 34.2
+bus m1 ap -34.2 $p_last
 for {set k 0} {$k < $m1_units} {incr k} {
     set left [unit_left $m1_units $k]
-    set side [expr {$k % 2 == 0 ? "p" : "n"}]
-    foreach column {0 2 4} {nmos_tap m1 s$side $left $column}
+    set side [half $k]
+    set level [expr {$side eq "p" ? 2 : 3}]
+    foreach column {0 2 4} {comb m1 s$side $left $column [expr {$m1_y + 0.25}] [expr {$m1_y + 0.415}] $level}
     foreach column {1 3} {nmos_tap m1 x$side $left $column}
     lassign $track(m1,a$side) y1 y2
     set center [expr {$left + 1.17}]
-    rect metal2 [expr {$center - 0.21}] $y1 [expr {$center + 0.21}] [expr {$m1_y + 0.2}]
+    rect metal2 [expr {$center - 0.21}] [expr {$m1_y + 5.3}] [expr {$center + 0.21}] $y2
     rect via2 [expr {$center - 0.21}] $y1 [expr {$center + 0.21}] $y2
 }
 foreach left [list $dummy_first $dummy_last] ring {-24.8 24.8} {
-    rect metal1 $left [expr {$m1_y + 0.07}] [expr {$left + 1.32}] [expr {$m1_y + 5.30}]
+    rect metal1 [expr {$left + 0.02}] [expr {$m1_y + 0.25}] [expr {$left + 1.30}] [expr {$m1_y + 5.505}]
     rect metal1 [expr {min($ring, $left + 0.3)}] [expr {$m1_y + 2.0}] [expr {max($ring, $left + 1.0)}] [expr {$m1_y + 3.0}]
 }
 
 # Wire the M2 row, sources on the inner columns
 # Node X takes the inner columns because two fingers share each of them.
+lassign [half_span $m2_units p] p_first p_last
+lassign [half_span $m2_units n] n_first n_last
 lassign [dummy_lefts $m2_units] dummy_first dummy_last
-set m2_edge [expr {$dummy_last + 1.32}]
-bus m2 xp -20.3 [expr {[unit_left $m2_units [expr {$m2_units - 1}]] + 2.34}]
-bus m2 xn [expr {-[unit_left $m2_units [expr {$m2_units - 1}]] - 2.34}] 20.3
-bus m2 yp -26.8 $m2_edge
-bus m2 yn [expr {-$m2_edge}] 26.8
+bus m2 xp -19.4 $p_last
+bus m2 xn $n_first 19.4
+bus m2 yp -26.8 $p_last metal2
+bus m2 yn $n_first 26.8
 for {set k 0} {$k < $m2_units} {incr k} {
     set left [unit_left $m2_units $k]
-    set side [expr {$k % 2 == 0 ? "p" : "n"}]
-    foreach column {0 2 4} {nmos_tap m2 y$side $left $column}
+    set side [half $k]
+    set level [expr {$side eq "p" ? 2 : 3}]
+    foreach column {0 2 4} {comb m2 y$side $left $column [expr {$m2_y + 5.30}] [expr {$m2_y + 5.24}] $level}
     foreach column {1 3} {nmos_tap m2 x$side $left $column}
 }
 foreach left [list $dummy_first $dummy_last] ring {-24.8 24.8} {
-    rect metal1 [expr {$left + 0.02}] [expr {$m2_y + 0.25}] [expr {$left + 1.30}] [expr {$m2_y + 5.505}]
+    rect metal1 $left [expr {$m2_y + 0.07}] [expr {$left + 1.32}] [expr {$m2_y + 5.30}]
     rect metal1 [expr {min($ring, $left + 0.3)}] [expr {$m2_y + 2.0}] [expr {max($ring, $left + 1.0)}] [expr {$m2_y + 3.0}]
 }
 
 # Tie the cascode gates to VCAS
-set vcas_y1 [expr {$m2_y + 5.255}]
-set vcas_y2 [expr {$m2_y + 5.545}]
+set vcas_y1 [expr {$m2_y + 0.005}]
+set vcas_y2 [expr {$m2_y + 0.295}]
 rect metal2 [expr {[unit_left $m2_units 0] + 0.15}] $vcas_y1 31.7 $vcas_y2
 
 # Wire the M3 row, sources to VDD3
@@ -233,7 +286,7 @@ for {set i 0} {$i < $m3_units} {incr i} {
     set col_a [expr {$left + 0.36}]
     set col_b [expr {$left + 0.87}]
     if {$i == 0 || $i == $m3_units - 1} {
-        rect metal1 [expr {$left + 0.33}] [expr {$pmos_y + 0.045}] [expr {$left + 1.10}] [expr {$pmos_y + 5.30}]
+        rect metal1 [expr {$left + 0.33}] [expr {$pmos_y + 0.38}] [expr {$left + 1.10}] [expr {$pmos_y + 5.635}]
         column_tap m3 vdd3 $col_a
         column_tap m3 vdd3 $col_b
         continue
@@ -247,29 +300,29 @@ for {set i 0} {$i < $m3_units} {incr i} {
         column_tap m3 vdd3 $col_b
     }
     lassign $track(m3,g$side) y1 y2
-    rect metal2 [expr {$left + 0.505}] $y1 [expr {$left + 0.925}] [expr {$pmos_y + 0.2}]
+    rect metal2 [expr {$left + 0.505}] [expr {$pmos_y + 5.5}] [expr {$left + 0.925}] $y2
     rect via2 [expr {$left + 0.505}] $y1 [expr {$left + 0.925}] $y2
 }
 
 # Draw the M3 well and tie
-rect nwell -5.6 [expr {$pmos_y + 0.06}] 5.6 [expr {$pmos_y + 7.6}]
-rect nsd -5.0 [expr {$pmos_y + 6.1}] 5.0 [expr {$pmos_y + 7.1}]
-rect metal1 -4.88 [expr {$pmos_y + 6.17}] 4.88 [expr {$pmos_y + 7.03}]
-rect nsc -4.83 [expr {$pmos_y + 6.22}] 4.83 [expr {$pmos_y + 6.98}]
-stack 1 4 -0.3 [expr {$pmos_y + 6.3}] 0.3 [expr {$pmos_y + 6.9}]
+rect nwell -5.6 [expr {$pmos_y - 1.9}] 5.6 [expr {$pmos_y + 5.62}]
+rect nsd -5.0 [expr {$pmos_y - 1.5}] 5.0 [expr {$pmos_y - 0.5}]
+rect metal1 -4.88 [expr {$pmos_y - 1.43}] 4.88 [expr {$pmos_y - 0.57}]
+rect nsc -4.83 [expr {$pmos_y - 1.38}] 4.83 [expr {$pmos_y - 0.62}]
+stack 1 4 -0.3 [expr {$pmos_y - 1.3}] 0.3 [expr {$pmos_y - 0.7}]
 lassign $track(m3,vdd3) y1 y2
-rect metal4 -0.3 $y1 0.3 [expr {$pmos_y + 6.9}]
+rect metal4 -0.3 [expr {$pmos_y - 1.3}] 0.3 $y2
 rect via3 -0.3 $y1 0.3 $y2
 
 # Join the cascode nodes X of the three rows
-foreach x {3.9 12.0 20.0} {
+foreach x {19.0 12.5 -2.5} {
     foreach side {p n} sign {-1 1} {
         set xc [expr {$sign * $x}]
-        set x1 [expr {$xc - 0.3}]
-        set x2 [expr {$xc + 0.3}]
+        set x1 [expr {$xc - 0.55}]
+        set x2 [expr {$xc + 0.55}]
         rect metal4 $x1 [lindex $track(m1,xp) 0] $x2 [lindex $track(m2,xn) 1]
         foreach row {m1 m2 m3} {
-            if {$row eq "m3" && $x > 5} continue
+            if {$row eq "m3" && abs($x) > 5} continue
             lassign $track($row,x$side) y1 y2
             rect via3 $x1 $y1 $x2 $y2
         }
@@ -277,20 +330,21 @@ foreach x {3.9 12.0 20.0} {
 }
 
 # Ring the transistors with substrate ties
-substrate_ring -25.2 -3.8 25.2 24.6
+set ring_top [expr {[lindex $track(m2,yn) 1] + 2.0}]
+substrate_ring -25.2 [expr {[lindex $track(m1,sn) 0] - 2.0}] 25.2 $ring_top
 
 # Place Rb3, VB3 at the top
-set rb_y 7.8
+lassign $track(m3,gp) gp_y1 gp_y2
+lassign $track(m3,gn) gn_y1 gn_y2
+set rb_y $gp_y1
 device rb3_p rppd -29.0 $rb_y w 1 l 24 bar 0 guard 0
 device rb3_n rppd 28.0 $rb_y w 1 l 24 bar 0 guard 0
-lassign $track(m3,gp) y1 y2
-rect metal2 -29.0 $rb_y -28.0 $y2
-rect via2 -28.9 $rb_y -28.1 $y2
-lassign $track(m3,gn) y1 y2
-rect metal2 28.0 $y1 29.0 [expr {$rb_y + 0.375}]
-rect via2 28.1 $y1 28.9 $y2
-set vb3_y1 33.0
-set vb3_y2 33.6
+rect metal2 -29.0 $rb_y -28.0 $gp_y2
+rect via2 -28.9 $rb_y -28.1 $gp_y2
+rect metal2 28.0 $rb_y 29.0 $gn_y2
+rect via2 28.1 $gn_y1 28.9 $gn_y2
+set vb3_y1 [expr {$rb_y + 25.3}]
+set vb3_y2 [expr {$vb3_y1 + 0.6}]
 rect metal3 -29.1 $vb3_y1 31.7 $vb3_y2
 foreach x {-29.0 28.0} {
     rect metal2 $x [expr {$rb_y + 24.485}] [expr {$x + 1.0}] $vb3_y2
@@ -298,26 +352,23 @@ foreach x {-29.0 28.0} {
 }
 
 # Place CB beside the M3 row
-set cb_y 6.3
+set cb_y [expr {$gp_y1 - 2.7}]
 device cb_p cap_cmim -10.9 $cb_y w 3.6 l 3.6
 device cb_n cap_cmim 6.1 $cb_y w 3.6 l 3.6
-lassign $track(m3,gp) y1 y2
-stack 3 5 -6.65 $y1 -6.15 $y2
-lassign $track(m3,gn) y1 y2
-stack 3 5 6.15 $y1 6.65 $y2
+stack 3 5 -6.65 $gp_y1 -6.15 $gp_y2
+stack 3 5 6.15 $gn_y1 6.65 $gn_y2
 
 # Feed node A up to the CB top plates
-lassign $track(m1,ap) y1 y2
-stack 3 5 -9.2 $y1 -7.8 $y2
-stack 5 6 -8.97 $y1 -8.03 [expr {$y1 + 0.94}]
-rect metal6 -9.32 [expr {$y1 - 0.35}] -7.68 [expr {$cb_y + 3.0}]
-lassign $track(m1,an) y1 y2
-stack 3 5 7.8 $y1 9.2 $y2
-stack 5 6 8.03 $y1 8.97 [expr {$y1 + 0.94}]
-rect metal6 7.68 [expr {$y1 - 0.35}] 9.32 [expr {$cb_y + 3.0}]
+foreach side {p n} sign {-1 1} {
+    lassign $track(m1,a$side) y1 y2
+    set xc [expr {$sign * 8.5}]
+    stack 3 5 [expr {$xc - 0.7}] $y1 [expr {$xc + 0.7}] $y2
+    stack 5 6 [expr {$xc - 0.47}] $y1 [expr {$xc + 0.47}] [expr {$y1 + 0.94}]
+    rect metal6 [expr {$xc - 0.82}] [expr {$y1 - 0.35}] [expr {$xc + 0.82}] [expr {$cb_y + 3.0}]
+}
 
 # Place the input DC blocks
-set cin_y -12.5
+set cin_y -8.0
 device cin_p cap_cmim -56.5 $cin_y w 22.3 l 22.3
 device cin_n cap_cmim 33.0 $cin_y w 22.3 l 22.3
 lassign $track(m1,ap) y1 y2
@@ -326,17 +377,17 @@ lassign $track(m1,an) y1 y2
 stack 3 5 33.1 $y1 33.5 $y2
 
 # Place RL, halves alternating
-set rl_y 27.4
-set track(rl,rp) {26.1 26.7}
-set track(rl,rn) {25.2 25.8}
-bus rl rp -26.8 3.8
-bus rl rn -3.8 26.8
+set track(rl,rn) [list [expr {$ring_top + 0.7}] [expr {$ring_top + 2.9}]]
+set track(rl,rp) [list [expr {$ring_top + 3.5}] [expr {$ring_top + 5.7}]]
+set rl_y [expr {$ring_top + 6.3}]
+bus rl rp -26.8 5.63
+bus rl rn -5.63 26.8
 foreach center {-9.6 -3.2 3.2 9.6} side {p n p n} {
     set left [expr {$center - 2.5}]
     device rl_${side}_$center rppd $left $rl_y w 5 l 2.8 bar 0 guard 0
     lassign $track(rl,r$side) y1 y2
-    rect metal2 [expr {$center - 0.5}] $y1 [expr {$center + 0.5}] [expr {$rl_y + 0.2}]
-    rect via2 [expr {$center - 0.5}] $y1 [expr {$center + 0.5}] $y2
+    rect metal2 [expr {$center - 2.43}] $y1 [expr {$center + 2.43}] [expr {$rl_y + 0.2}]
+    rect via2 [expr {$center - 2.3}] $y1 [expr {$center + 2.3}] $y2
 }
 
 # Place RF3
@@ -344,93 +395,92 @@ set rf_x 14.0
 device rf3 rppd $rf_x $rl_y w 10 l 0.88 bar 0 guard 0
 
 # Draw the VDD rail
-rect metal2 -12.1 30.5 23.93 31.7
-rect metal2 [expr {$rf_x + 0.07}] [expr {$rl_y + 1.37}] [expr {$rf_x + 9.93}] 31.7
+set vdd_y1 [expr {$rl_y + 3.1}]
+set vdd_y2 [expr {$vdd_y1 + 4.4}]
+rect metal2 -12.1 $vdd_y1 23.93 $vdd_y2
+rect metal2 [expr {$rf_x + 0.07}] [expr {$rl_y + 1.37}] [expr {$rf_x + 9.93}] $vdd_y2
 
 # Run VDD3 up to the bank
+set bank_y [expr {$vb3_y2 + 8.0}]
 rect metal3 [expr {$rf_x + 0.07}] [expr {$rl_y + 0.01}] [expr {$rf_x + 9.93}] [expr {$rl_y + 0.37}]
 rect via2 [expr {$rf_x + 0.1}] [expr {$rl_y + 0.01}] [expr {$rf_x + 9.9}] [expr {$rl_y + 0.37}]
-rect metal4 $rf_x [lindex $track(m3,vdd3) 0] [expr {$rf_x + 1.0}] 37.7
+rect metal4 $rf_x [lindex $track(m3,vdd3) 0] [expr {$rf_x + 1.0}] [expr {$bank_y - 2.3}]
 lassign $track(m3,vdd3) y1 y2
 rect via3 $rf_x $y1 [expr {$rf_x + 1.0}] $y2
 rect via3 [expr {$rf_x + 0.1}] [expr {$rl_y + 0.01}] [expr {$rf_x + 0.9}] [expr {$rl_y + 0.37}]
-stack 4 6 [expr {$rf_x + 0.03}] 36.6 [expr {$rf_x + 0.97}] 37.54
+stack 4 6 [expr {$rf_x + 0.03}] [expr {$bank_y - 3.4}] [expr {$rf_x + 0.97}] [expr {$bank_y - 2.46}]
 
 # Place the VDD3 filter bank
 # The TopMetal1 strap stops 1.64 um short of the plates and meets them through
 # lengthened tabs, because a narrower gap is a notch under TM1.b.
-set bank_y 40.0
 device cf3 cap_cmim -122.18 $bank_y w 28.82 l 28.82 nx 8 ny 2
-rect metal5 -122.18 38.5 122.18 [expr {$bank_y + 0.3}]
-rect metal6 -121.38 36.0 121.38 [expr {$bank_y - 0.54}]
+rect metal5 -122.18 [expr {$bank_y - 1.5}] 122.18 [expr {$bank_y + 0.3}]
+rect metal6 -121.38 [expr {$bank_y - 4.0}] 121.38 [expr {$bank_y - 0.54}]
 mim_tabs -122.18 28.82 8 [expr {$bank_y - 0.7}] [expr {$bank_y + 0.2}]
 
 # Return the substrate ring to the bank's VSS strap
 foreach x1 {-25.2 24.6} {
     set x2 [expr {$x1 + 0.6}]
-    rect metal2 $x1 24.0 $x2 36.5
-    cut 1 [expr {$x1 + 0.1}] 24.1 [expr {$x2 - 0.1}] 24.5 0.05
-    stack 2 5 [expr {$x1 + 0.05}] 35.3 [expr {$x2 - 0.05}] 36.4
-    rect metal5 [expr {$x1 - 0.1}] 35.3 [expr {$x2 + 0.1}] 38.6
+    rect metal2 $x1 [expr {$ring_top - 0.6}] $x2 [expr {$vb3_y2 + 1.8}]
+    cut 1 [expr {$x1 + 0.1}] [expr {$ring_top - 0.5}] [expr {$x2 - 0.1}] [expr {$ring_top - 0.1}] 0.05
+    stack 2 5 [expr {$x1 + 0.05}] [expr {$vb3_y2 + 0.7}] [expr {$x2 - 0.05}] [expr {$vb3_y2 + 1.8}]
+    rect metal5 [expr {$x1 - 0.1}] [expr {$vb3_y2 + 0.7}] [expr {$x2 + 0.1}] [expr {$bank_y - 1.4}]
 }
 
 # Place the bias decoupling banks
-set decap_top 30.0
+set decap_top [expr {$bank_y - 10.0}]
 set decap_y [expr {$decap_top - 86.48}]
 set cd3_x 59.5
 set cdcas_x 86.67
 device cd1 cap_cmim -102.44 $decap_y w 19.97 l 19.97 nx 2 ny 4
 device cd3 cap_cmim $cd3_x $decap_y w 19.97 l 19.97 nx 1 ny 4
 device cdcas cap_cmim $cdcas_x $decap_y w 19.97 l 19.97 nx 1 ny 4
-rect metal5 -102.44 [expr {$decap_top - 0.3}] -59.5 38.7
-rect metal5 $cdcas_x [expr {$decap_top - 0.3}] [expr {$cdcas_x + 21.17}] 38.7
-rect metal5 $cd3_x [expr {$decap_top - 0.3}] [expr {$cd3_x + 21.17}] 37.8
-stack 5 6 [expr {$cd3_x + 0.5}] 36.6 [expr {$cd3_x + 20.67}] 37.54
+rect metal5 -102.44 [expr {$decap_top - 0.3}] -59.5 [expr {$bank_y - 1.3}]
+rect metal5 $cdcas_x [expr {$decap_top - 0.3}] [expr {$cdcas_x + 21.17}] [expr {$bank_y - 1.3}]
+rect metal5 $cd3_x [expr {$decap_top - 0.3}] [expr {$cd3_x + 21.17}] [expr {$bank_y - 2.2}]
+stack 5 6 [expr {$cd3_x + 0.5}] [expr {$bank_y - 3.4}] [expr {$cd3_x + 20.67}] [expr {$bank_y - 2.46}]
 rect metal6 -101.64 [expr {$decap_y - 3.2}] -60.3 [expr {$decap_y - 0.54}]
 mim_tabs -102.44 19.97 2 [expr {$decap_y - 0.7}] [expr {$decap_y + 0.2}]
 
 # Feed VB3 to the top of its decoupling column
-set feed_y1 31.2
-set feed_y2 32.9
-rect metal3 30.0 31.3 31.7 $vb3_y2
-stack 3 6 30.1 31.55 31.04 32.49
+set feed_y1 [expr {$decap_top + 1.2}]
+set feed_y2 [expr {$decap_top + 2.9}]
+rect metal3 30.0 [expr {$feed_y1 + 0.1}] 31.7 $vb3_y2
+stack 3 6 30.1 [expr {$feed_y1 + 0.35}] 31.04 [expr {$feed_y1 + 1.29}]
 rect metal6 29.75 $feed_y1 [expr {$cd3_x + 11.4}] $feed_y2
 mim_tabs $cd3_x 19.97 1 [expr {$decap_top - 0.2}] [expr {$feed_y1 + 0.2}]
 
 # Feed VCAS under the VB3 column, then up between the columns
 set riser [expr {$cd3_x + 21.17 + 3.0}]
-rect metal4 30.5 22.6 [expr {$riser + 0.7}] 23.8
+rect metal4 30.5 [expr {$vcas_y1 - 0.45}] [expr {$riser + 0.7}] [expr {$vcas_y2 + 0.45}]
 stack 2 4 30.6 $vcas_y1 31.6 $vcas_y2
-stack 4 6 [expr {$riser - 0.47}] 22.7 [expr {$riser + 0.47}] 23.64
-rect metal6 [expr {$riser - 0.82}] 22.35 [expr {$riser + 0.82}] $feed_y2
+stack 4 6 [expr {$riser - 0.47}] [expr {$vcas_y1 - 0.35}] [expr {$riser + 0.47}] [expr {$vcas_y1 + 0.59}]
+rect metal6 [expr {$riser - 0.82}] [expr {$vcas_y1 - 0.7}] [expr {$riser + 0.82}] $feed_y2
 rect metal6 [expr {$riser - 0.82}] $feed_y1 [expr {$cdcas_x + 11.4}] $feed_y2
 mim_tabs $cdcas_x 19.97 1 [expr {$decap_top - 0.2}] [expr {$feed_y1 + 0.2}]
 
 # Label the ports
-pin rfin_p metal6 -50.0 -5.0 -40.0 5.0
-pin rfin_n metal6 40.0 -5.0 50.0 5.0
-lassign $track(m1,ap) y1 y2
-pin ap metal3 -32.0 $y1 -30.0 $y2
-lassign $track(m1,an) y1 y2
-pin an metal3 30.0 $y1 32.0 $y2
-lassign $track(m1,sp) y1 y2
-pin sp metal3 -26.8 $y1 -25.8 $y2
-lassign $track(m1,sn) y1 y2
-pin sn metal3 25.8 $y1 26.8 $y2
-lassign $track(rl,rp) y1 y2
-pin rp metal3 -26.8 $y1 -25.8 $y2
-lassign $track(rl,rn) y1 y2
-pin rn metal3 25.8 $y1 26.8 $y2
-lassign $track(m2,yp) y1 y2
-pin yp metal3 -26.8 $y1 -25.8 $y2
-lassign $track(m2,yn) y1 y2
-pin yn metal3 25.8 $y1 26.8 $y2
+pin rfin_p metal6 -50.0 [expr {$cin_y + 5.0}] -40.0 [expr {$cin_y + 15.0}]
+pin rfin_n metal6 40.0 [expr {$cin_y + 5.0}] 50.0 [expr {$cin_y + 15.0}]
+foreach {name row net layer x1 x2} {
+    ap m1 ap metal3 -32.0 -30.0
+    an m1 an metal3 30.0 32.0
+    sp m1 sp metal2 -26.8 -25.8
+    sn m1 sn metal3 25.8 26.8
+    yp m2 yp metal2 -26.8 -25.8
+    yn m2 yn metal3 25.8 26.8
+    rp rl rp metal3 -26.8 -25.8
+    rn rl rn metal3 25.8 26.8
+} {
+    lassign $track($row,$net) y1 y2
+    pin $name $layer $x1 $y1 $x2 $y2
+}
 pin vb1 metal6 -90.0 [expr {$decap_y - 3.2}] -70.0 [expr {$decap_y - 0.54}]
 pin vcas metal2 26.0 $vcas_y1 28.0 $vcas_y2
 pin vb3 metal3 -20.0 $vb3_y1 -18.0 $vb3_y2
-pin vdd3 metal6 -40.0 36.0 -30.0 39.0
-pin vdd metal2 -10.0 30.5 -8.0 31.7
-pin vss metal5 -40.0 38.5 -30.0 40.3
+pin vdd3 metal6 -40.0 [expr {$bank_y - 4.0}] -30.0 [expr {$bank_y - 1.0}]
+pin vdd metal2 -10.0 $vdd_y1 -8.0 $vdd_y2
+pin vss metal5 -40.0 [expr {$bank_y - 1.5}] -30.0 [expr {$bank_y + 0.3}]
 
 # Write the GDS
 select top cell
