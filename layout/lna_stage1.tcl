@@ -158,18 +158,18 @@ proc track_at {row net y0 y1 y2} {
 track_at m1 xp $m1_y 0.45 1.45
 track_at m1 xn $m1_y 3.85 4.85
 track_at m1 sp $m1_y -2.90 -0.70
-track_at m1 sn $m1_y -5.70 -3.50
+track_at m1 sn $m1_y -6.50 -4.30
 track_at m1 an $m1_y 6.60 7.20
 track_at m1 ap $m1_y 7.95 8.55
 track_at m3 xp $pmos_y 0.60 1.20
-track_at m3 vdd3 $pmos_y 1.95 2.55
-track_at m3 xn $pmos_y 3.30 3.90
+track_at m3 vdd3 $pmos_y 2.45 3.05
+track_at m3 xn $pmos_y 4.30 4.90
 track_at m3 gp $pmos_y 6.30 6.90
 track_at m3 gn $pmos_y 7.65 8.25
 track_at m2 xp $m2_y 0.55 1.55
 track_at m2 xn $m2_y 4.15 5.15
 track_at m2 yp $m2_y 6.10 8.30
-track_at m2 yn $m2_y 8.90 11.10
+track_at m2 yn $m2_y 9.70 11.90
 
 # Draw a bus on a track
 proc bus {row net x1 x2 {layer metal3}} {
@@ -193,7 +193,7 @@ proc nmos_tap {row net left column} {
 
 # Run a finger strip out to a bus beside the row
 # A middle strip carries two fingers, over 1 mA/um in Metal1 alone, so Metal2
-# doubles the 2 um of it nearest the bus and its comb is wider past the fingers.
+# doubles the 1.4 um of it nearest the bus and its comb is wider past the fingers.
 proc comb {row net left column edge bridge level} {
     global track
     lassign $track($row,$net) y1 y2
@@ -206,7 +206,7 @@ proc comb {row net left column edge bridge level} {
     set clear [expr {$down ? $edge - 0.3 : $edge + 0.3}]
     rect metal1 $x1 [expr {min($near, $edge)}] $x2 [expr {max($near, $edge)}]
     if {$column == 2} {
-        set far [expr {$down ? $bridge + 2.0 : $bridge - 2.0}]
+        set far [expr {$down ? $bridge + 1.4 : $bridge - 1.4}]
         rect metal2 $v1 [expr {min($bridge, $far) - 0.05}] $v2 [expr {max($bridge, $far) + 0.05}]
         rect via1 $v1 [expr {min($bridge, $far)}] $v2 [expr {max($bridge, $far)}]
     }
@@ -293,11 +293,11 @@ for {set i 0} {$i < $m3_units} {incr i} {
     }
     set side [expr {$i % 2 == 1 ? "p" : "n"}]
     if {$side eq "p"} {
-        column_tap m3 vdd3 $col_a
-        column_tap m3 xp $col_b
-    } else {
-        column_tap m3 xn $col_a
+        column_tap m3 xp $col_a
         column_tap m3 vdd3 $col_b
+    } else {
+        column_tap m3 vdd3 $col_a
+        column_tap m3 xn $col_b
     }
     lassign $track(m3,g$side) y1 y2
     rect metal2 [expr {$left + 0.505}] [expr {$pmos_y + 5.5}] [expr {$left + 0.925}] $y2
