@@ -157,8 +157,8 @@ proc track_at {row net y0 y1 y2} {
 # draws at any crossing) within 2 mA/um. Only node X is tapped over the fingers.
 track_at m1 xp $m1_y 0.45 1.45
 track_at m1 xn $m1_y 3.85 4.85
-track_at m1 sp $m1_y -2.90 -0.70
-track_at m1 sn $m1_y -6.50 -4.30
+track_at m1 sp $m1_y -3.20 -1.00
+track_at m1 sn $m1_y -6.60 -4.40
 track_at m1 an $m1_y 6.60 7.20
 track_at m1 ap $m1_y 7.95 8.55
 track_at m3 xp $pmos_y 0.60 1.20
@@ -168,8 +168,8 @@ track_at m3 gp $pmos_y 6.30 6.90
 track_at m3 gn $pmos_y 7.65 8.25
 track_at m2 xp $m2_y 0.55 1.55
 track_at m2 xn $m2_y 4.15 5.15
-track_at m2 yp $m2_y 6.10 8.30
-track_at m2 yn $m2_y 9.70 11.90
+track_at m2 yp $m2_y 6.50 8.70
+track_at m2 yn $m2_y 9.90 12.10
 
 # Draw a bus on a track
 proc bus {row net x1 x2 {layer metal3}} {
@@ -194,41 +194,55 @@ proc nmos_tap {row net left column} {
 # Run a finger strip out to a bus beside the row
 # A middle strip carries two fingers, over 1 mA/um in Metal1 alone, so Metal2
 # doubles the 1.4 um of it nearest the bus and its comb is wider past the fingers.
-proc comb {row net left column edge bridge level} {
+# The far half rises to Metal4 at the fingers' edge, which keeps its comb away
+# from the substrate and lets it cross the near bus.
+proc comb {row net left column edge bridge near_half} {
     global track
     lassign $track($row,$net) y1 y2
     set x1 [expr {$left + 0.02 + 0.51 * $column}]
     set x2 [expr {$x1 + 0.26}]
     set v1 [expr {$x1 + 0.03}]
     set v2 [expr {$x2 - 0.03}]
-    set down [expr {$y1 < $edge}]
-    set near [expr {$down ? $y1 + 0.05 : $y2 - 0.05}]
-    set clear [expr {$down ? $edge - 0.3 : $edge + 0.3}]
-    rect metal1 $x1 [expr {min($near, $edge)}] $x2 [expr {max($near, $edge)}]
+    set sign [expr {$y1 < $edge ? -1 : 1}]
+    set near [expr {$sign < 0 ? $y2 - 0.05 : $y1 + 0.05}]
+    set far [expr {$bridge - 1.4 * $sign}]
     if {$column == 2} {
-        set far [expr {$down ? $bridge + 1.4 : $bridge - 1.4}]
         rect metal2 $v1 [expr {min($bridge, $far) - 0.05}] $v2 [expr {max($bridge, $far) + 0.05}]
         rect via1 $v1 [expr {min($bridge, $far)}] $v2 [expr {max($bridge, $far)}]
     }
-    if {$level == 2 && $column == 2} {
-        rect metal2 $v1 [expr {min($near, $bridge)}] $v2 [expr {max($near, $bridge)}]
-    }
-    if {$level == 3} {
+    if {$near_half} {
+        set bus_end [expr {$sign < 0 ? $y1 + 0.05 : $y2 - 0.05}]
+        rect metal1 $x1 [expr {min($bus_end, $edge)}] $x2 [expr {max($bus_end, $edge)}]
         if {$column == 2} {
-            rect metal1 [expr {$x1 - 0.08}] [expr {min($near, $clear)}] [expr {$x2 + 0.08}] [expr {max($near, $clear)}]
+            set clear [expr {$edge + 0.3 * $sign}]
+            rect metal1 [expr {$x1 - 0.08}] [expr {min($bus_end, $clear)}] [expr {$x2 + 0.08}] [expr {max($bus_end, $clear)}]
         }
         rect metal2 [expr {$v1 - 0.05}] [expr {$y1 + 0.1}] [expr {$v2 + 0.05}] [expr {$y2 - 0.1}]
+        rect via1 $v1 [expr {$y1 + 0.1}] $v2 [expr {$y2 - 0.1}]
         rect via2 $v1 [expr {$y1 + 0.1}] $v2 [expr {$y2 - 0.1}]
+        return
     }
-    rect via1 $v1 [expr {$y1 + 0.1}] $v2 [expr {$y2 - 0.1}]
+    set s1 [expr {min($edge + 0.2 * $sign, $edge + 0.7 * $sign)}]
+    set s2 [expr {max($edge + 0.2 * $sign, $edge + 0.7 * $sign)}]
+    rect metal1 $x1 [expr {min($edge, $s1 - 0.05)}] $x2 [expr {max($edge, $s2 + 0.05)}]
+    rect metal2 [expr {$v1 - 0.05}] [expr {$s1 - 0.06}] [expr {$v2 + 0.05}] [expr {$s2 + 0.06}]
+    if {$column == 2} {
+        rect metal2 $v1 [expr {min($s1, $bridge)}] $v2 [expr {max($s2, $bridge)}]
+    }
+    rect metal3 [expr {$v1 - 0.05}] [expr {$s1 - 0.06}] [expr {$v2 + 0.05}] [expr {$s2 + 0.06}]
+    rect metal4 [expr {$v1 - 0.05}] [expr {min($s1 - 0.06, $near)}] [expr {$v2 + 0.05}] [expr {max($s2 + 0.06, $near)}]
+    rect via1 $v1 $s1 $v2 $s2
+    rect via2 $v1 $s1 $v2 $s2
+    rect via3 $v1 $s1 $v2 $s2
 }
 
 # Wire the M1 row, drains on the inner columns
 lassign [half_span $m1_units p] p_first p_last
 lassign [half_span $m1_units n] n_first n_last
 lassign [dummy_lefts $m1_units] dummy_first dummy_last
-bus m1 sp -26.8 $p_last metal2
-bus m1 sn $n_first 26.8
+bus m1 sp [expr {$p_first - 0.2}] $p_last
+bus m1 sn $n_first [expr {$n_last + 0.2}] metal4
+set s_ends [list [expr {$p_first - 0.2}] [expr {$n_last + 0.2}]]
 bus m1 xp [expr {$dummy_first + 1.32}] $p_last
 bus m1 xn $n_first [expr {$dummy_last}]
 bus m1 an $n_first 34.2
@@ -236,8 +250,7 @@ bus m1 ap -34.2 $p_last
 for {set k 0} {$k < $m1_units} {incr k} {
     set left [unit_left $m1_units $k]
     set side [half $k]
-    set level [expr {$side eq "p" ? 2 : 3}]
-    foreach column {0 2 4} {comb m1 s$side $left $column [expr {$m1_y + 0.25}] [expr {$m1_y + 0.415}] $level}
+    foreach column {0 2 4} {comb m1 s$side $left $column [expr {$m1_y + 0.25}] [expr {$m1_y + 0.415}] [expr {$side eq "p"}]}
     foreach column {1 3} {nmos_tap m1 x$side $left $column}
     lassign $track(m1,a$side) y1 y2
     set center [expr {$left + 1.17}]
@@ -256,13 +269,13 @@ lassign [half_span $m2_units n] n_first n_last
 lassign [dummy_lefts $m2_units] dummy_first dummy_last
 bus m2 xp -19.4 $p_last
 bus m2 xn $n_first 19.4
-bus m2 yp -26.8 $p_last metal2
-bus m2 yn $n_first 26.8
+bus m2 yp [expr {$p_first - 0.2}] $p_last
+bus m2 yn $n_first [expr {$n_last + 0.2}] metal4
+set y_ends [list [expr {$p_first - 0.2}] [expr {$n_last + 0.2}]]
 for {set k 0} {$k < $m2_units} {incr k} {
     set left [unit_left $m2_units $k]
     set side [half $k]
-    set level [expr {$side eq "p" ? 2 : 3}]
-    foreach column {0 2 4} {comb m2 y$side $left $column [expr {$m2_y + 5.30}] [expr {$m2_y + 5.24}] $level}
+    foreach column {0 2 4} {comb m2 y$side $left $column [expr {$m2_y + 5.30}] [expr {$m2_y + 5.24}] [expr {$side eq "p"}]}
     foreach column {1 3} {nmos_tap m2 x$side $left $column}
 }
 foreach left [list $dummy_first $dummy_last] ring {-24.8 24.8} {
@@ -277,7 +290,7 @@ rect metal2 [expr {[unit_left $m2_units 0] + 0.15}] $vcas_y1 31.7 $vcas_y2
 
 # Wire the M3 row, sources to VDD3
 bus m3 xp -5.6 5.6
-bus m3 vdd3 -5.6 15.1
+bus m3 vdd3 -5.6 23.1
 bus m3 xn -5.6 5.6
 bus m3 gp -29.1 1.3
 bus m3 gn -1.3 29.1
@@ -392,6 +405,7 @@ foreach center {-9.6 -3.2 3.2 9.6} side {p n p n} {
 
 # Place RF3
 set rf_x 14.0
+set spine_x 22.0
 device rf3 rppd $rf_x $rl_y w 10 l 0.88 bar 0 guard 0
 
 # Draw the VDD rail
@@ -404,11 +418,11 @@ rect metal2 [expr {$rf_x + 0.07}] [expr {$rl_y + 1.37}] [expr {$rf_x + 9.93}] $v
 set bank_y [expr {$vb3_y2 + 8.0}]
 rect metal3 [expr {$rf_x + 0.07}] [expr {$rl_y + 0.01}] [expr {$rf_x + 9.93}] [expr {$rl_y + 0.37}]
 rect via2 [expr {$rf_x + 0.1}] [expr {$rl_y + 0.01}] [expr {$rf_x + 9.9}] [expr {$rl_y + 0.37}]
-rect metal4 $rf_x [lindex $track(m3,vdd3) 0] [expr {$rf_x + 1.0}] [expr {$bank_y - 2.3}]
+rect metal4 $spine_x [lindex $track(m3,vdd3) 0] [expr {$spine_x + 1.0}] [expr {$bank_y - 2.3}]
 lassign $track(m3,vdd3) y1 y2
-rect via3 $rf_x $y1 [expr {$rf_x + 1.0}] $y2
-rect via3 [expr {$rf_x + 0.1}] [expr {$rl_y + 0.01}] [expr {$rf_x + 0.9}] [expr {$rl_y + 0.37}]
-stack 4 6 [expr {$rf_x + 0.03}] [expr {$bank_y - 3.4}] [expr {$rf_x + 0.97}] [expr {$bank_y - 2.46}]
+rect via3 $spine_x $y1 [expr {$spine_x + 1.0}] $y2
+rect via3 [expr {$spine_x + 0.1}] [expr {$rl_y + 0.01}] [expr {$spine_x + 0.9}] [expr {$rl_y + 0.37}]
+stack 4 6 [expr {$spine_x + 0.03}] [expr {$bank_y - 3.4}] [expr {$spine_x + 0.97}] [expr {$bank_y - 2.46}]
 
 # Place the VDD3 filter bank
 # The TopMetal1 strap stops 1.64 um short of the plates and meets them through
@@ -465,16 +479,18 @@ pin rfin_n metal6 40.0 [expr {$cin_y + 5.0}] 50.0 [expr {$cin_y + 15.0}]
 foreach {name row net layer x1 x2} {
     ap m1 ap metal3 -32.0 -30.0
     an m1 an metal3 30.0 32.0
-    sp m1 sp metal2 -26.8 -25.8
-    sn m1 sn metal3 25.8 26.8
-    yp m2 yp metal2 -26.8 -25.8
-    yn m2 yn metal3 25.8 26.8
     rp rl rp metal3 -26.8 -25.8
     rn rl rn metal3 25.8 26.8
 } {
     lassign $track($row,$net) y1 y2
     pin $name $layer $x1 $y1 $x2 $y2
 }
+lassign $s_ends left right
+pin sp metal3 $left [lindex $track(m1,sp) 0] [expr {$left + 1.0}] [lindex $track(m1,sp) 1]
+pin sn metal4 [expr {$right - 1.0}] [lindex $track(m1,sn) 0] $right [lindex $track(m1,sn) 1]
+lassign $y_ends left right
+pin yp metal3 $left [lindex $track(m2,yp) 0] [expr {$left + 1.0}] [lindex $track(m2,yp) 1]
+pin yn metal4 [expr {$right - 1.0}] [lindex $track(m2,yn) 0] $right [lindex $track(m2,yn) 1]
 pin vb1 metal6 -90.0 [expr {$decap_y - 3.2}] -70.0 [expr {$decap_y - 0.54}]
 pin vcas metal2 26.0 $vcas_y1 28.0 $vcas_y2
 pin vb3 metal3 -20.0 $vb3_y1 -18.0 $vb3_y2
