@@ -116,8 +116,8 @@ proc half_span {units side} {
 
 # Place M1, gates at the top
 # Each unit holds four fingers of one half, 1.2 um from the next unit, with
-# Metal2 only on part of its source strips. Full Metal2 strips and closer units
-# put about 65 fF more on each node X.
+# Metal2 only on part of its source strips. Two-finger units 0.48 um apart with
+# full Metal2 strips had twice the wiring on each node X (122 fF against 58 fF).
 for {set k 0} {$k < $m1_units} {incr k} {
     device m1_$k sg13_lv_nmos [unit_left $m1_units $k] $m1_y w 5 l 0.13 nf 4 topc 1 botc 0 conn_gates 1 \
         viasrc 0 viadrn 0
@@ -289,6 +289,7 @@ set vcas_y2 [expr {$m2_y + 0.295}]
 rect metal2 [expr {[unit_left $m2_units 0] + 0.15}] $vcas_y1 31.7 $vcas_y2
 
 # Wire the M3 row, sources to VDD3
+# The drains of the two halves face each other only at the middle boundary.
 bus m3 xp -5.6 5.6
 bus m3 vdd3 -5.6 23.1
 bus m3 xn -5.6 5.6
