@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := $(basename $(notdir $(wildcard layout/lna_*.tcl)))
 
-.PHONY: all typical test check layout layout-pictures signoff study plots trim-table clean
+.PHONY: all typical test check layout layout-pictures signoff study crossings decomposition mismatch plots trim-table clean
 
 all: typical
 
@@ -23,6 +23,10 @@ typical:
 # design studies, outside CI
 study:
 	$(PYTHON) benches/study/run.py
+
+# recorded runs outside CI: crossings, gain terms, mismatch at tt
+crossings decomposition mismatch:
+	$(PYTHON) benches/study/records.py $@
 
 # target table of the trim procedure, committed with its generator
 trim-table:
