@@ -23,14 +23,6 @@ xbias vdd_die vdd3 vss_die vbp itrim vb1 vcas vb3 vb4 irep_die lna_bias
 xtrim vdd_die vss_die trim3_die trim2_die trim1_die trim0_die vbp itrim lna_trim
 
 * estimated wire loads of the undrawn core
-cwire_ap ap vss_die 20f
-cwire_an an vss_die 20f
-cwire_sp sp vss_die 15f
-cwire_sn sn vss_die 15f
-cwire_rp rp vss_die 10f
-cwire_rn rn vss_die 10f
-cwire_yp yp vss_die 25f
-cwire_yn yn vss_die 25f
 cwire_vb1 vb1 vss_die 20f
 cwire_vcas vcas vss_die 10f
 cwire_vb3 vb3 vss_die 10f

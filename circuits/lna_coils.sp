@@ -66,11 +66,11 @@ kload lload_p lload_n {0.7/skin_core(l, l*coil_rdc)}
 .subckt lna_coils ap an sp sn vb1 rp rn yp yn dp dn out ref vdd vss
 
 * input transformers, 1.75:1 in turns and 3.06:1 in inductance
-xin_p ap vb1 sp vss lna_input_transformer lp=3.5n n=1.75
-xin_n an vb1 sn vss lna_input_transformer lp=3.5n n=1.75
+xin_p ap vb1 sp vss lna_input_transformer lp=2.6n n=1.75
+xin_n an vb1 sn vss lna_input_transformer lp=2.6n n=1.75
 
-* stage 1 load coils, 7.5 nH a half for the differential signal
-xlk rp yp rn yn lna_load_pair l=4.4n
+* stage 1 load coils, 5.1 nH a half for the differential signal
+xlk rp yp rn yn lna_load_pair l=3.0n
 
 * output balun, tuned by the drain and pad capacitance alone
 * No MIM capacitor tunes the primary or the secondary, because a MIM share
