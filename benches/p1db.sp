@@ -26,12 +26,12 @@ set wr_vecnames
 set wr_singlescale
 
 * sweep the available power, in dBm, in 1 dB steps through compression
-foreach level -40 -30 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13
+foreach level -40 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13
   let peak = sqrt(0.8 * 10^($level / 10))
   alterparam amplitude = $&peak
   reset
   save v(drive) v(rfout)
-  tran 1p 40n 0 2p
+  tran 2p 60n 0 4p
   wrdata p1db_{$level}.dat v(drive) v(rfout)
 end
 .endc
