@@ -15,7 +15,12 @@ xmn2c pcore vnc n2d vss sg13_lv_nmos w=128u l=1u ng=8
 + as=29.12p ad=24.32p ps=163.64u pd=131.04u ; wide, so xmn2 keeps its drain voltage at slow_hot
 xmn2 n2d core rb vss sg13_lv_nmos w=32u l=4u ng=8
 + as=7.28p ad=6.08p ps=43.64u pd=35.04u ; 4 times xmn1
-xrb rb vss vss rppd w=1u l=56u b=0 ; 14.6 kohm
+* Each resistor that sets a current is a chain of equal segments. A segment
+* is a little shorter than its share of the old length, so that the two
+* extra heads of every joint keep the value.
+xrb1 rb rb1 vss rppd w=1u l=18.485u b=0 ; 14.6 kohm
+xrb2 rb1 rb2 vss rppd w=1u l=18.485u b=0
+xrb3 rb2 vss vss rppd w=1u l=18.485u b=0
 
 * start-up
 * The sense device copies the master current rather than the core current.
@@ -37,7 +42,14 @@ xmnc ncd core vss vss sg13_lv_nmos w=64u l=4u ng=16
 + as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 38 uA, eight times the core, so xmdp never starves at -40 C
 xmdp ctat ctat vdd vdd sg13_lv_pmos w=160u l=4u ng=40
 + as=31.6p ad=30.4p ps=183.8u pd=175.2u ; weak inversion, so its VSG falls with temperature
-xrv vdd ctat vss rppd w=1u l=150u b=0 ; 39 kohm, 11.7 uA of VSG/R at tt
+xrv1 vdd rv1 vss rppd w=1u l=18.515u b=0 ; 39 kohm, 11.7 uA of VSG/R at tt
+xrv2 rv1 rv2 vss rppd w=1u l=18.515u b=0
+xrv3 rv2 rv3 vss rppd w=1u l=18.515u b=0
+xrv4 rv3 rv4 vss rppd w=1u l=18.515u b=0
+xrv5 rv4 rv5 vss rppd w=1u l=18.515u b=0
+xrv6 rv5 rv6 vss rppd w=1u l=18.515u b=0
+xrv7 rv6 rv7 vss rppd w=1u l=18.515u b=0
+xrv8 rv7 ctat vss rppd w=1u l=18.515u b=0
 
 * master current
 * The master current is nine core currents less the xmdp copy, that is the
@@ -60,18 +72,41 @@ xmfnc vnc pcore vdd vdd sg13_lv_pmos w=16u l=4u ng=4
 + as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 2 uA, four tenths of the core
 xmvnc vnc vnc rnc vss sg13_lv_nmos w=0.4u l=1u ng=1
 + as=0.136p ad=0.136p ps=1.48u pd=1.48u ; narrow, so vnc sits near 0.48 V at tt
-xrnc rnc vss vss rppd w=1u l=100u b=0 ; 26 kohm
+xrnc1 rnc rnc1 vss rppd w=1u l=19.785u b=0 ; 26 kohm
+xrnc2 rnc1 rnc2 vss rppd w=1u l=19.785u b=0
+xrnc3 rnc2 rnc3 vss rppd w=1u l=19.785u b=0
+xrnc4 rnc3 rnc4 vss rppd w=1u l=19.785u b=0
+xrnc5 rnc4 vss vss rppd w=1u l=19.785u b=0
 xmfpc vpc core vss vss sg13_lv_nmos w=4u l=4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2.5 uA, half the core
 xmlpc vpc vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1
 + as=0.051p ad=0.051p ps=0.98u pd=0.98u ; 0.9 uA at tt, flows with the core off
 xmvpc vpc vpc rpc vdd sg13_lv_pmos w=40u l=1u ng=10
 + as=8.8p ad=7.6p ps=52.4u pd=43.8u ; vpc near 0.74 V below VDD at tt
-xrpc vdd rpc vss rppd w=1u l=380u b=0 ; 99 kohm
+xrpc1 vdd rpc1 vss rppd w=1u l=18.745u b=0 ; 99 kohm
+xrpc2 rpc1 rpc2 vss rppd w=1u l=18.745u b=0
+xrpc3 rpc2 rpc3 vss rppd w=1u l=18.745u b=0
+xrpc4 rpc3 rpc4 vss rppd w=1u l=18.745u b=0
+xrpc5 rpc4 rpc5 vss rppd w=1u l=18.745u b=0
+xrpc6 rpc5 rpc6 vss rppd w=1u l=18.745u b=0
+xrpc7 rpc6 rpc7 vss rppd w=1u l=18.745u b=0
+xrpc8 rpc7 rpc8 vss rppd w=1u l=18.745u b=0
+xrpc9 rpc8 rpc9 vss rppd w=1u l=18.745u b=0
+xrpc10 rpc9 rpc10 vss rppd w=1u l=18.745u b=0
+xrpc11 rpc10 rpc11 vss rppd w=1u l=18.745u b=0
+xrpc12 rpc11 rpc12 vss rppd w=1u l=18.745u b=0
+xrpc13 rpc12 rpc13 vss rppd w=1u l=18.745u b=0
+xrpc14 rpc13 rpc14 vss rppd w=1u l=18.745u b=0
+xrpc15 rpc14 rpc15 vss rppd w=1u l=18.745u b=0
+xrpc16 rpc15 rpc16 vss rppd w=1u l=18.745u b=0
+xrpc17 rpc16 rpc17 vss rppd w=1u l=18.745u b=0
+xrpc18 rpc17 rpc18 vss rppd w=1u l=18.745u b=0
+xrpc19 rpc18 rpc19 vss rppd w=1u l=18.745u b=0
+xrpc20 rpc19 rpc vss rppd w=1u l=18.745u b=0
 
 * trimmed current
-xmtrimc itrim vnc ntrim vss sg13_lv_nmos w=512u l=1u ng=16
-+ as=106.88p ad=97.28p ps=582.68u pd=518.08u ; twice the output cascodes, so ntrim matches their sources
+xmtrimc itrim vnc ntrim vss sg13_lv_nmos w=512u l=1u ng=32
++ as=102.08p ad=97.28p ps=556.76u pd=524.16u ; twice the output cascodes, so ntrim matches their sources
 xmtrim ntrim itrim vss vss sg13_lv_nmos w=64u l=4u ng=16
 + as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 29.5 uA at code 8, sixteen units
 xmsinkp midp itrim vss vss sg13_lv_nmos w=64u l=4u ng=16
@@ -117,7 +152,9 @@ xm4rep vb4 vb4 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 * M2 replica over the X level
 xm2rep vcas vcas xrep vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u ; M2 density at 14.8 uA
-xrx xrep vss vss rppd w=1u l=60u b=0 ; 15.6 kohm, sets node X for M1 at fast_cold, which leaves xmsrc2 short at 1.08 V and 85 C
+xrx1 xrep rx1 vss rppd w=1u l=19.82u b=0 ; 15.6 kohm, sets node X for M1 at fast_cold, which leaves xmsrc2 short at 1.08 V and 85 C
+xrx2 rx1 rx2 vss rppd w=1u l=19.82u b=0
+xrx3 rx2 vss vss rppd w=1u l=19.82u b=0
 
 * IREP cascode gate
 xmpcas pcas pcas vdd vdd sg13_lv_pmos w=4.5u l=4u ng=1
