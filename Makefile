@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := $(basename $(notdir $(wildcard layout/lna_*.tcl)))
 
-.PHONY: all typical test check layout layout-pictures signoff study crossings decomposition mismatch plots trim-table clean
+.PHONY: all typical test check layout layout-pictures merged signoff study crossings decomposition mismatch plots trim-table clean
 
 all: typical
 
@@ -47,6 +47,15 @@ build/gds/%.gds: layout/%.tcl layout/add_extblock.py
 	@test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; echo "no GDS for $*"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/add_extblock.py build/layout/$*/$*.gds
 	cp build/layout/$*/$*.gds $@
+
+# extracted blocks with their parallel fingers merged, for simulation
+MERGED := lna_bias
+
+merged: $(MERGED:%=build/extracted/%_merged.spice)
+
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # pictures of the drawn blocks
 layout-pictures: $(LAYOUTS:%=build/png/%.png)

@@ -117,6 +117,9 @@ proc stub {net x top} {
 proc island {base x type w l gates strips} {
     global finger_count
     set half [half_pitch $w $l]
+
+    # Leave room for a gate drop left of a short finger
+    # Below 0.5 um of length there is no room for a drop between the strips.
     if {$l < 0.5} {
         set x [expr {$x + 1.0}]
     }
@@ -172,7 +175,8 @@ proc island {base x type w l gates strips} {
 
 # Draw one resistor as a chain of vertical segments
 # Each segment joins the next at the top and bottom heads in turn, and the
-# chain ends drop from their heads.
+# chain ends drop from their heads. The generator draws no vias on the heads,
+# because its Metal2 there would short an end that drops past a head.
 proc chain {base x first last count l w} {
     global resistor_pitch resistor_count
     set top_head [expr {$base + $l + 0.67}]
@@ -234,6 +238,7 @@ proc row {items} {
     global cursor_y row_index track tracks track_pitch island_gap well_gap row_right
     incr row_index
     set nets [row_nets $items]
+    puts "drawing row $row_index with [llength $nets] tracks"
     set base [expr {$cursor_y + $track_pitch * [llength $nets] + 1.5}]
     set track($row_index) {}
     set tracks($row_index) {}
@@ -374,6 +379,9 @@ dict for {net list} $rows_of {
 }
 
 # Draw the tracks
+# Inner nets are labelled on their first track, so that benches that probe
+# them by name still find them when the layout no longer matches.
+set labelled $ports
 for {set r 1} {$r <= $row_index} {incr r} {
     dict for {net xs} $tracks($r) {
         set y [dict get $track($r) $net]
@@ -386,6 +394,11 @@ for {set r 1} {$r <= $row_index} {incr r} {
             dict lappend riser_span $net $y
         }
         rect m3 $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}]
+        if {$net ni $labelled} {
+            box values [um $x1] [um [expr {$y - 0.19}]] [um [expr {$x1 + 0.5}]] [um [expr {$y + 0.19}]]
+            label $net c m3
+            lappend labelled $net
+        }
     }
 }
 
@@ -417,6 +430,7 @@ dict for {net xr} $risers {
     }
 }
 
+puts "writing lna_bias.gds, [dict size $risers] risers"
 select top cell
 gds write lna_bias
 quit -noprompt
