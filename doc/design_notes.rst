@@ -604,6 +604,165 @@ Until the trim procedure exists, ``make study`` (stage1_picked_code.sp, commit 4
      - 7
      - 3.34 mA
 
+Bias layout
+-----------
+
+lna_bias is drawn by layout/lna_bias.tcl (``make layout``) in four rows of fingers, 530 by 109 um. Each finger is its own generator cell, abutted to its neighbours so that they share source and drain strips, with its gate contact below the diffusion. Every strip and every run of gates drops on Metal2 to a Metal3 track of its net in a channel under its row. A net that reaches more than one channel, and every port, rises on Metal4 at the right edge, where the ports are labelled. The inner nets are labelled on their first track. Each row carries a well or substrate tie along its top, joined on Metal1 to the source strips of its rail, and a substrate ring surrounds the block and meets VSS at the foot of its riser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, bottom to top
+     - Content
+   * - 1
+     - trim mirrors, the NMOS replicas and xmvnc, then xm3rep in its own VDD3 well, then the VCAS source with its reference, xmp1c, xmvpc, xmcasr, xmpcas, the start-up devices and xmsense
+   * - 2
+     - core pair, xmnc, xmnm, xmfpc, the two pull-downs, the NMOS cascodes and the resistors
+   * - 3
+     - xmdp and xmpc, then xmp1, xmp2 and xmfnc, on one diffusion
+   * - 4
+     - source mirrors, then the master units xmpm
+
+The source mirrors (xmpref, xmsrc1, xmsrc4 and xmsrcr) share one diffusion of 162 fingers of 6/2 um under the pref gate line, with a tied-off finger at each end. Their drain strips follow a pattern that is mirrored about the middle of the row, so every mirror has its centroid there. The master units continue the row on the vbp gate line, with their own end fingers. xmn2 is split into two halves of four fingers on either side of the two fingers of xmn1, with a tied-off finger at each end, so both centroids lie in the middle. xmdp and xmpc alternate in groups of four fingers (ctat, vbp, vbp, ctat), and the trim sinks and the VCAS source with its reference follow mirrored patterns of their own.
+
+Each resistor that sets a current is a chain of equal vertical segments of 1 um width. A segment is shorter than its share of the old length, so that the heads added at every joint keep the value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Value
+     - Segments
+     - Segment length
+   * - xrb
+     - 14.6 kohm
+     - 3
+     - 18.485 um
+   * - xrv
+     - 39 kohm
+     - 8
+     - 18.515 um
+   * - xrnc
+     - 26 kohm
+     - 5
+     - 19.785 um
+   * - xrpc
+     - 99 kohm
+     - 20
+     - 18.745 um
+   * - xrx
+     - 15.6 kohm
+     - 3
+     - 19.82 um
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+The block holds no RF node. Its outputs reach the gates of the signal devices only through the decoupling of lna_stage1 and lna_driver, so their added capacitance is given below, from build/extracted/lna_bias.spice (``signoff extract signoff/lna_bias.toml lna_bias``, commit 9527348). The block carries 3.78 pF of wiring in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Added capacitance
+     - Largest part
+   * - vb1
+     - 239 fF
+     - 75 fF to pref
+   * - vcas
+     - 140 fF
+     - 46 fF to vdd
+   * - vb3
+     - 113 fF
+     - 47 fF to midp
+   * - vb4
+     - 234 fF
+     - 61 fF to vb1
+   * - vbp
+     - 292 fF
+     - 82 fF to vdd
+   * - itrim
+     - 355 fF
+     - 184 fF to vss
+   * - irep
+     - 53 fF
+     - 35 fF to rtop
+
+Simulating the drawn block
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts every finger as its own device, 628 in all. With that netlist (``signoff run signoff/lna_bias.toml``, commit 3bd4262) the operating point of the trim sweep fails at slow_cold for 13 of the 16 codes, and the transient fallback reads the supply at zero, so no code is picked and the startup bench prints no figure there. The same netlist with the fingers of each device merged into one instance (``make merged``, which runs layout/merge_fingers.py on the extracted netlist) keeps every net, size and capacitor and converges at every code. The startup row then takes 164 s at the four corners against 1112 s. You use it by pointing the block's ``extracted`` key at build/extracted/lna_bias_merged.spice.
+
+The start-up times below are in us for the 1 us and the 100 us ramp. They come from ``signoff sim signoff/lna_bias.toml startup`` on the schematic before the layout (commit aac0e4a) and after it (commit 9527348, with ``--schematic``), and from ``signoff run`` on Magic's netlist (commit 3bd4262) and on the merged netlist (a study copy of signoff/lna_bias.toml with the ``extracted`` key, commit 9527348).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic before
+     - Schematic after
+     - Magic's netlist
+     - Merged netlist
+   * - tt
+     - 0.541, 4.04
+     - 0.520, 4.04
+     - 0.464, 3.94
+     - 0.483, 3.94
+   * - slow_cold
+     - 0.502, 5.30
+     - 0.498, 5.22
+     - no value
+     - 0.519, 5.16
+   * - slow_hot
+     - 0.971, 5.70
+     - 0.951, 5.70
+     - 1.007, 5.64
+     - 1.008, 5.64
+   * - fast_cold
+     - 0.190, 4.08
+     - 0.191, 4.08
+     - 0.271, 3.94
+     - 0.266, 3.96
+
+At slow_cold the trim code falls from 10 to 9 once xmtrimc has the 16 um fingers of its drawing, because IREP rises 0.9% there (0.3% at tt) and crosses the middle between two codes. The amplifier at tt with the drawn bias (``signoff sim`` of a study copy of signoff/unawideband.toml that gives lna_bias its layout and the merged netlist, commit 9527348) gives the figures below, against the schematic before the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic before
+     - Drawn bias
+   * - S21, least from 3.1 to 8 GHz
+     - 13.38 dB
+     - 13.40 dB
+   * - S21 at 6.5 GHz
+     - 15.34 dB
+     - 15.36 dB
+   * - Sdd11, greatest
+     - -13.13 dB
+     - -13.11 dB
+   * - Headroom of the signal devices
+     - 83.7 mV
+     - 84.0 mV
+   * - Headroom of the bias devices
+     - 121 mV
+     - 121 mV
+   * - M1 current
+     - 2.719 mA
+     - 2.728 mA
+   * - IREP at code 8
+     - 29.16 uA
+     - 29.25 uA
+   * - Power
+     - 17.70 mW
+     - 17.75 mW
+   * - Restart
+     - 1.24 us
+     - 1.22 us
+   * - Trim table error
+     - 0%
+     - -0.29%
+
 Design failures
 ---------------
 
@@ -662,6 +821,12 @@ M3 current up with the new VCAS level
 Trim mirror under the cascodes in triode
    In release 0.1 the mirror devices under the cascodes gated by the core diode had VDS 5 to 73 mV short of VDSAT at every corner, and xmsinkg and xmsrc2 were short too. The cascode gates are now a diode over a resistor, so the lower devices keep 62 mV or more at every corner and crossing.
 
+Resistor chain end shorted through a head
+   The first drawn chains ended on VSS at both ends of their first segment. The rppd generator puts Via1 and Metal2 on each head, so a chain end that drops past the bottom head of its own segment on Metal2 joined that head. The heads are now drawn without vias, and the script draws their Metal1 and the vias of the chain ends.
+
+Dogbone fingers broke the Metal1 spacing
+   The 0.15 um fingers of xmpull and xmlpc have a dogbone diffusion, and a full-width poly contact lay 0.16 um corner to corner from the heads on Metal1 (M1.b), whose strips were also under the least Metal1 area (M1.d). Their poly contact is drawn at 90% width, each of them is its own diffusion, and narrow fingers get longer Metal1 strips.
+
 Simulator traps
 ---------------
 
@@ -673,6 +838,7 @@ Simulator traps
 - A vector made with ``let`` after an analysis lives in that analysis's plot and is hidden by the next ``op``. Make loop counters before the first analysis, so that they sit in the constant plot.
 - A deck's ``.param`` cannot be read in control-language expressions. bias_restart.sp takes the release time from the clamp gate with ``meas`` instead.
 - A ``.param`` in an included corner file is overridden by a later ``.param`` of the same name in the deck. Put the include after the deck's own defaults, as bias_point.sp does.
+- An operating point of an extracted netlist with hundreds of parallel fingers can fail where the same circuit with one instance a device converges. lna_bias failed 13 of 16 trim codes at slow_cold, and neither rshunt, pivtol, gminsteps nor reltol helped. A .nodeset on the bias nodes did, and so did merging the fingers.
 
 Departures from the plan
 ------------------------
@@ -724,5 +890,13 @@ Departures from the plan
      - 1 uA
      - 1.18 uA at L = 4 um, 8 um a unit
      - copies the master diode's unit
+   * - Source mirror row
+     - one row under one gate line, tied-off fingers at the ends
+     - the source mirrors on the pref line and the master units on a vbp line in the same row, each with its own end fingers
+     - the master units have another gate net and 8/4 um fingers against 6/2 um
+   * - Current-setting resistors
+     - unit segments in one orientation
+     - vertical segments, equal within each resistor, 18.485 to 19.82 um
+     - the values are kept, and the heads of each joint add 70 ohm
 
 Supply current at tt is 14.6 mA (17.6 mW from the start-up transient), above the plan's 13.5 mA and inside the 24 mW limit.
