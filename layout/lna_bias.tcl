@@ -215,7 +215,7 @@ proc chain {base x first last count l w} {
 
 # Tie a well or the substrate along a group of islands
 # The tie is joined on Metal1 to every strip of the body net below it.
-proc tie {type body x1 x2 base height strip_list} {
+proc tie {type body x1 x2 base height strips} {
     set y1 [expr {$base + 0.37 + $height + 0.6}]
     set y2 [expr {$y1 + 1.0}]
     if {$type eq "p"} {
@@ -227,7 +227,7 @@ proc tie {type body x1 x2 base height strip_list} {
         rect psc [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
     }
     rect m1 [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    foreach {x top} $strip_list {
+    foreach {x top} $strips {
         rect m1 [expr {$x - 0.15}] [expr {$top - 0.2}] [expr {$x + 0.15}] [expr {$y1 + 0.2}]
     }
     return [expr {$y2 + 0.3}]
@@ -371,8 +371,8 @@ for {set r 1} {$r <= $row_index} {incr r} {
         dict lappend rows_of $net $r
     }
 }
-dict for {net list} $rows_of {
-    if {[llength [lsort -unique $list]] > 1 || $net in $ports} {
+dict for {net rows} $rows_of {
+    if {[llength [lsort -unique $rows]] > 1 || $net in $ports} {
         dict set risers $net $riser_x
         set riser_x [expr {$riser_x + $track_pitch}]
     }
