@@ -49,12 +49,10 @@ build/gds/%.gds: layout/%.tcl layout/add_extblock.py
 	cp build/layout/$*/$*.gds $@
 
 # extracted blocks with their parallel fingers merged, for simulation
-MERGED := lna_bias
+merged: $(LAYOUTS:%=build/extracted/%_merged.spice)
 
-merged: $(MERGED:%=build/extracted/%_merged.spice)
-
-build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
-	signoff extract signoff/$*.toml $*
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py layout/extract.toml
+	signoff extract layout/extract.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # pictures of the drawn blocks
@@ -65,7 +63,7 @@ build/png/%.png: build/gds/%.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
 # what CI runs
-test: check layout signoff
+test: check layout merged signoff
 
 check:
 	$(PYTHON) -m pytest -v tests

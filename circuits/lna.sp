@@ -22,9 +22,4 @@ xdriver yp yn dp dn vb4 vdd_die vss_die rfout_die rfgnd_die lna_driver
 xbias vdd_die vdd3 vss_die vbp itrim vb1 vcas vb3 vb4 irep_die lna_bias
 xtrim vdd_die vss_die trim3_die trim2_die trim1_die trim0_die vbp itrim lna_trim
 
-* estimated wire loads of the undrawn core
-cwire_vb1 vb1 vss_die 20f
-cwire_vcas vcas vss_die 10f
-cwire_vb3 vb3 vss_die 10f
-cwire_vb4 vb4 vss_die 10f
 .ends lna
