@@ -1,4 +1,12 @@
-"""Parallel fingers of an extracted netlist as one device."""
+"""An extracted netlist made ready for simulation.
+
+Parallel fingers become one device each. The body of each poly resistor,
+which the capacitance extraction gives as a conductor of its own, tied to
+ground only by 1e15 ohm, has its capacitance split half to each end of its
+resistor. Left floating, those bodies make the operating point ill-posed: at
+slow_hot the trim sweep of the drawn bias found a second, unstable solution
+at one code, 2 uA off, which a transient leaves within 300 ns.
+"""
 
 import re
 import sys
@@ -53,12 +61,85 @@ def merge(lines):
     return kept, sum(len(fingers) for fingers in groups.values()), len(groups)
 
 
+def resistor_bodies(lines):
+    """Map each floating body to the resistor that it belongs to.
+
+    A body couples to both ends of its own resistor. Where a body couples to
+    the ends of more than one resistor, the resistors already claimed by other
+    bodies are struck out until one is left. Resistors in parallel share their
+    ends, so a body among them takes the first that is still free.
+    """
+    floating = [line.split()[1] for line in lines if line.startswith("Rfloat")]
+    resistors = {}
+    neighbours = {body: set() for body in floating}
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 5 and fields[0].upper().startswith("X") and fields[4] == "rppd":
+            resistors[fields[0]] = (fields[1], fields[2])
+        elif fields and fields[0].upper().startswith("C"):
+            for here, there in ((fields[1], fields[2]), (fields[2], fields[1])):
+                if here in neighbours:
+                    neighbours[here].add(there)
+    candidates = {
+        body: {name for name, ends in resistors.items() if set(ends) <= neighbours[body]}
+        for body in floating
+    }
+    owner = {}
+    while candidates:
+        settled = {body: next(iter(names)) for body, names in candidates.items() if len(names) == 1}
+        if not settled:
+            for body, names in sorted(candidates.items()):
+                if len({resistors[name] for name in names}) == 1:
+                    settled = {body: sorted(names)[0]}
+                    break
+        if not settled:
+            raise ValueError(f"cannot tell which resistor owns bodies {sorted(candidates)}")
+        owner.update(settled)
+        claimed = set(settled.values())
+        candidates = {body: names - claimed for body, names in candidates.items() if body not in settled}
+        empty = [body for body, names in candidates.items() if not names]
+        if empty:
+            raise ValueError(f"no resistor left for bodies {sorted(empty)}")
+    return {body: resistors[name] for body, name in owner.items()}
+
+
+def fold_bodies(lines):
+    """Split each body's capacitance half to each end of its resistor."""
+    ends = resistor_bodies(lines)
+    kept = []
+    halves = 0
+    for line in lines:
+        fields = line.split()
+        if line.startswith("Rfloat") and fields[1] in ends:
+            continue
+        if not fields or not fields[0].upper().startswith("C") or not set(fields[1:3]) & set(ends):
+            kept.append(line)
+            continue
+        name, first, second, capacitance = fields[:4]
+        capacitance = value(capacitance)
+        # a cap between two bodies goes to the four end pairs, a quarter each
+        sides = []
+        for node in (first, second):
+            sides.append(ends.get(node, (node,)))
+        share = capacitance / (len(sides[0]) * len(sides[1]))
+        for a in sides[0]:
+            for b in sides[1]:
+                if a != b:
+                    halves += 1
+                    kept.append(f"{name}_{halves} {a} {b} {share:.6g}")
+    return kept, len(ends)
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
     with open(sys.argv[1]) as handle:
         lines = handle.read().splitlines()
     merged, fingers, devices = merge(lines)
+    try:
+        merged, bodies = fold_bodies(merged)
+    except ValueError as error:
+        sys.exit(f"merge_fingers.py: {error}")
     with open(sys.argv[2], "w") as handle:
         handle.write("\n".join(merged) + "\n")
-    print(f"merged {fingers} fingers into {devices} devices in {sys.argv[2]}")
+    print(f"merged {fingers} fingers into {devices} devices and folded {bodies} resistor bodies in {sys.argv[2]}")
