@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes record how the first-cut circuits of release 0.1 were sized, the design failures met on the way with their cause and fix, and the runs that show the technique. Figures name the run that made them. ``signoff sim`` means ``signoff sim signoff/unawideband.toml BENCH --corner CORNER``, and ``make study`` runs benches/study/run.py, whose studies run at the typical corner unless they say otherwise. Unless a figure says otherwise, both were run at commit 564f771, whose circuits are those of this release. The figures under Design failures come from runs made while sizing, on the circuit as it stood then, and those runs are not kept as studies.
+These notes hold the design studies of unawideband, the design failures met on the way with their cause and fix, and the records that are too long for CI. Every figure names the run that made it. ``signoff sim`` means ``signoff sim signoff/unawideband.toml BENCH --corner CORNER``, and ``make study`` runs benches/study/run.py, whose studies run at the typical corner unless they say otherwise. The figures of the whole amplifier at every corner are in the README's results table and are not repeated here. Sections that describe a study made before the blocks were drawn say so, and their figures come from the schematic of the commit they name.
 
 Operating point
 ---------------
@@ -34,78 +34,12 @@ At tt with code 8 and IREP open (``make study``, operating_point.sp, commit 5616
 
 The supply current is 14.3 mA, of which the bias and the DAC draw about 0.4 mA.
 
-Corner results
---------------
+Release 0.1 on the schematic
+----------------------------
 
-``signoff sim`` of every bench at commit 564f771, code 8, schematic with estimated wire loads:
+Release 0.1 met every binding row at the four corners at code 8 on the schematic (commit 564f771), except the gain spread, which fell 1.80 dB from tt (17.99 dB at 6.5 GHz) to slow_cold. The design review traced that to supply, temperature and the MIM corner, none of which a trim made once at the tester can remove. The bias, the driver and the trim of release 0.2 answer it, and the decomposition record below gives what is left of each term.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
-   * - S21 least, dB
-     - 16.32
-     - 12.77
-     - 14.63
-     - 16.43
-   * - S21 at 6.5 GHz, dB
-     - 17.99
-     - 16.19
-     - 17.52
-     - 18.01
-   * - Sdd11 greatest, dB
-     - -11.47
-     - -15.09
-     - -12.25
-     - -11.82
-   * - NF greatest, dB
-     - 3.35
-     - 3.49
-     - 4.11
-     - 2.83
-   * - NF spread, dB
-     - 0.53
-     - 0.74
-     - 0.69
-     - 0.50
-   * - Supply rejection, least of 10 samples, dB
-     - 35.81
-     - 32.98
-     - 34.08
-     - 35.17
-   * - Rollett K least
-     - 1898
-     - 69.6
-     - 50.9
-     - 91.7
-   * - B1f least
-     - 0.146
-     - 0.084
-     - 0.110
-     - 0.158
-   * - Headroom, mV
-     - 157.3
-     - 119.6
-     - 66.7
-     - 172.1
-   * - Power, mW
-     - 17.57
-     - 8.75
-     - 14.75
-     - 19.46
-   * - Settle, 1 us and 100 us ramps, us
-     - 0.11, 7.88
-     - 0.16, 8.34
-     - 0.21, 8.12
-     - 0.13, 7.60
-
-Every binding row holds at every corner on the schematic. The gain at 6.5 GHz falls 1.80 dB from tt to slow_cold, against the specification's 1 dB, and stays open until the trim procedure exists. The bias holds gm near 1/RB, and RB moves with the resistor corner and with temperature. A hand-run sweep of the core devices' length from 2 um down to 0.13 um, with RB reset each time for the typical current, moved M1's gm at slow_cold only from 0.76 to 0.80 of typical and raised it at fast_cold from 1.08 to 1.22, so the core was left as it is.
-
-The settle time on the 100 us ramp is set by the ramp itself. The supply current follows VDD, so it enters the 2% band only once VDD is within about 1% of its final value, 8 us after VDD passes 90%.
+The settle time on the 100 us ramp is set by the ramp itself. The supply current follows VDD until the bias runs, so it enters the 2% band only once VDD is within about 1% of its final value.
 
 Techniques shown by recorded runs
 ---------------------------------
@@ -565,49 +499,44 @@ With tests/faults/startup_off.patch applied, the startup row misses at slow_cold
 
 At tt and commit e883a9f the power after start-up is 17.65 mW, and the least supply rejection over the 10 seeds of ``make study`` (supply_filter.sp, VDD3 filtered) is 35.16 dB.
 
-Trim code at each corner
-~~~~~~~~~~~~~~~~~~~~~~~~~
+First stage layout
+------------------
 
-Until the trim procedure exists, ``make study`` (stage1_picked_code.sp, commit 4f5e41c) applies its rule by hand. It reads IREP with the tester at 0.3 V at codes 0 to 15 and picks the code whose reading is nearest a typical die's at code 8, at the same temperature and supply.
+lna_stage1 is drawn by layout/lna_stage1.tcl (``make layout``), 244 by 161 um. M1, M3 and M2 sit in three rows above one another, each split into units of fingers of both halves that alternate from one end of the row to the other, with a tied-off dummy at each end. M1 has twelve units of four fingers, M2 ten units and M3 six units of one finger. The sources of M1 and the drains of M2 leave their fingers in Metal1 combs for 2.2 um buses beside the rows, which carry the 4.2 mA that a half draws at the worst crossing within 2 mA/um, and the two halves' buses run as equal pairs. Node X of each half joins the three rows on one track. The input DC blocks sit on either side of the transistor rows, CB beside the M3 row and RL above the rows as four 2.8 um segments with the halves alternating. The 20 pF VDD3 bank runs across the top of the block and the bias decoupling stands in two columns at its sides, all as MIM units of at most 30 um. A substrate tie ring surrounds the transistors.
+
+The first draw put two-finger units 0.48 um apart with full Metal2 on every strip, which gave each node X 122 fF of wiring. Units of four fingers 1.2 um apart, with Metal2 only where a strip meets its bus, give 58 fF.
+
+The wiring that the extraction adds to the RF nets is given below, from build/extracted/lna_stage1_merged.spice (``python3 layout/wiring.py build/extracted/lna_stage1_merged.spice``, commit aa1f05a). The capacitance of the devices themselves is not counted.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Picked code
-     - M1 current
-   * - tt
-     - 8
-     - 2.78 mA
-   * - slow_cold
-     - 13
-     - 1.80 mA
-   * - slow_hot
-     - 13
-     - 3.16 mA
-   * - fast_cold
-     - 4
-     - 2.15 mA
-   * - ss, bcs, 1.08 V, -40 C
-     - 5
-     - 1.68 mA
-   * - ss, bcs, 1.08 V, 85 C
-     - 5
-     - 3.05 mA
-   * - ff, wcs, 1.32 V, -40 C
-     - 11
-     - 2.35 mA
-   * - ff, wcs, 1.32 V, 85 C
-     - 11
-     - 4.11 mA
-   * - ff, 1.08 V, 85 C
-     - 7
-     - 3.34 mA
+   * - Net
+     - Added capacitance
+     - Largest part
+   * - ap, an
+     - 26 fF, 25 fF
+     - 14 fF to vss
+   * - sp, sn
+     - 37 fF, 34 fF
+     - 21 fF to xp
+   * - xp, xn
+     - 59 fF, 58 fF
+     - 21 fF to sp
+   * - yp, yn
+     - 29 fF, 30 fF
+     - 18 fF to xn
+   * - gp, gn (M3 gates)
+     - 8 fF, 9 fF
+     - 5 fF to vss
+   * - rp, rn
+     - 9 fF, 11 fF
+     - 7 fF to vss
 
 Bias layout
 -----------
 
-lna_bias is drawn by layout/lna_bias.tcl (``make layout``) in four rows of fingers, 530 by 109 um. Each finger is its own generator cell, abutted to its neighbours so that they share source and drain strips, with its gate contact below the diffusion. Every strip and every run of gates drops on Metal2 to a Metal3 track of its net in a channel under its row. A net that reaches more than one channel, and every port, rises on Metal4 at the right edge, where the ports are labelled. The inner nets are labelled on their first track. Each row carries a well or substrate tie along its top, joined on Metal1 to the source strips of its rail, and a substrate ring surrounds the block and meets VSS at the foot of its riser.
+lna_bias is drawn by layout/lna_bias.tcl (``make layout``) in four rows of fingers, 525 by 110 um. Each finger is its own generator cell, abutted to its neighbours so that they share source and drain strips, with its gate contact below the diffusion. Every strip and every run of gates drops on Metal2 to a Metal3 track of its net in a channel under its row. A net that reaches more than one channel, and every port, rises on Metal4 at the right edge, where the ports are labelled. The inner nets are labelled on their first track. Each row carries a well or substrate tie along its top, joined on Metal1 to the source strips of its rail, and a substrate ring surrounds the block and meets VSS at the foot of its riser.
 
 .. list-table::
    :header-rows: 1
@@ -691,7 +620,7 @@ The block holds no RF node. Its outputs reach the gates of the signal devices on
 Simulating the drawn block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Magic extracts every finger as its own device, 628 in all. With that netlist (``signoff run signoff/lna_bias.toml``, commit 3bd4262) the operating point of the trim sweep fails at slow_cold for 13 of the 16 codes, and the transient fallback reads the supply at zero, so no code is picked and the startup bench prints no figure there. The same netlist with the fingers of each device merged into one instance (``make merged``, which runs layout/merge_fingers.py on the extracted netlist) keeps every net, size and capacitor and converges at every code. The startup row then takes 164 s at the four corners against 1112 s. You use it by pointing the block's ``extracted`` key at build/extracted/lna_bias_merged.spice.
+Magic extracts every finger as its own device, 628 in all. With that netlist (``signoff run signoff/lna_bias.toml``, commit 3bd4262) the operating point of the trim sweep fails at slow_cold for 13 of the 16 codes, and the transient fallback reads the supply at zero, so no code is picked and the startup bench prints no figure there. The same netlist with the fingers of each device merged into one instance (``make merged``, which runs layout/merge_fingers.py on the extracted netlist) keeps every net, size and capacitor and converges at every code. The same script folds the floating resistor bodies of the extraction into their resistors' ends (see the design failures). The startup row then takes 164 s at the four corners against 1112 s. You use it by pointing the block's ``extracted`` key at build/extracted/lna_bias_merged.spice.
 
 The start-up times below are in us for the 1 us and the 100 us ramp. They come from ``signoff sim signoff/lna_bias.toml startup`` on the schematic before the layout (commit aac0e4a) and after it (commit 9527348, with ``--schematic``), and from ``signoff run`` on Magic's netlist (commit 3bd4262) and on the merged netlist (a study copy of signoff/lna_bias.toml with the ``extracted`` key, commit 9527348).
 
@@ -780,7 +709,7 @@ Common-mode oscillation at 4.3 GHz
 
 M1 in triode at slow_hot
    With the bias first sized, M1 had 9 mV of VDS - VDSAT at slow_hot. VCAS there sits one saturation voltage of its PMOS source below VDD, so node X could not rise. M2 was widened to 100 um to lower its VGS, and the resistor that sets the X level in the VCAS replica was raised to 6.5 kohm. The least headroom is now 66.7 mV at slow_hot.
-   Once the bond wires carried their DC resistance in place of the flat loss, the die rail no longer lost 0.12 V. At the code that the trim rule picks at each corner and crossing (``make study``, stage1_picked_code.sp) the least headroom is 99.5 mV, on M1 at ss, bcs, 1.08 V, 85 C and code 5 (``signoff sim benches/study/crossings.toml sparams --corner ss_bcs_hot --at code=5``, commit 4f5e41c).
+   Once the bond wires carried their DC resistance in place of the flat loss, the die rail no longer lost 0.12 V. At the code that the trim rule picks at each corner and crossing (``make study`` at commit 4f5e41c, whose stage1_picked_code.sp applied the rule by hand before the benches trimmed) the least headroom is 99.5 mV, on M1 at ss, bcs, 1.08 V, 85 C and code 5 (``signoff sim benches/study/crossings.toml sparams --corner ss_bcs_hot --at code=5``, commit 4f5e41c).
 
 Bias mirror errors
    NMOS mirrors of l = 1 um put the PMOS reference 19% high and the VB3 sink 10% high, because the output current of sg13_lv rises 15 to 35% between 0.3 and 1.0 V of drain voltage at these densities. The mirrors are now l = 2 um and cascoded from the core diode. The Ms and M1 replicas sit at other drain voltages than the devices they bias, which put Ms 16% high and M1 9% low, so their replica currents were scaled by hand.
@@ -826,6 +755,9 @@ Resistor chain end shorted through a head
 
 Dogbone fingers broke the Metal1 spacing
    The 0.15 um fingers of xmpull and xmlpc have a dogbone diffusion, and a full-width poly contact lay 0.16 um corner to corner from the heads on Metal1 (M1.b), whose strips were also under the least Metal1 area (M1.d). Their poly contact is drawn at 90% width, each of them is its own diffusion, and narrow fingers get longer Metal1 strips.
+
+False operating point of the drawn bias at slow_hot
+   With all three blocks extracted, the trim sweep of the sparams bench at slow_hot read 39.39 uA at code 14 and 38.65 uA at code 15, so the trim procedure stopped on a DAC that was not monotonic and every row of that corner went without a figure (``signoff sim``, commit 1babd34). The trim bench at the same corner read 37.47 uA at code 14. A transient started from that operating point left it within 300 ns for 37.47 uA, so it was an unstable solution, which the operating point found through gmin stepping. The capacitance extraction gives the body of each of the 40 poly resistors as a conductor of its own, tied to ground only by 1e15 ohm. The script layout/merge_fingers.py now splits each body's capacitance half to each end of its resistor, and the same sweep reads 37.47 uA at code 14 and picks code 10 (commit aa1f05a).
 
 Simulator traps
 ---------------

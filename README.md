@@ -2,37 +2,37 @@
 
 unawideband is a differential low-noise amplifier hard macro for the receive path of an ultra-wideband ranging radio. It covers 3.1 to 8 GHz, takes a 100 ohm differential input from an off-chip balun and drives a single-ended 50 ohm output. It is built on IHP SG13G2 with sg13_lv MOS, rppd resistors and cap_cmim capacitors, and runs from 1.08 to 1.32 V at -40 to 85 C, on a supply shared with the radio's digital baseband.
 
-The first stage is a cascode whose input device sees the source through an n:1 transformer (transformer-feedback matching), with a PMOS that senses the input node and cancels part of the input device's channel noise. A neutralized differential common-source pair drives a 1:1 output balun. A constant-gm bias, scaled by a 4-bit current DAC on the TRIM pins, sets every current. All coils are lumped models outside the drawn core.
+The first stage is a cascode whose input device sees the source through an n:1 transformer (transformer-feedback matching), with a small PMOS that senses the input node. A differential common-source pair drives a 1:1 output balun. A constant-gm bias with a VSG/R temperature term sets every current, and a 4-bit current DAC on the TRIM pins scales it. A production tester reads the trimmed master current on IREP at every code and picks the code with trim/procedure.py.
 
-This is release 0.1: every block is a transistor schematic, simulated with estimated wire loads. Nothing is drawn yet.
+In this release lna_stage1, lna_driver and lna_bias are drawn in Magic, DRC clean and LVS matched, and every bench simulates them from their extracted netlists. lna_trim is still a schematic, and the coils and bond wires are lumped models outside the drawn core.
 
 ## Block diagram
 
 ```
             pads, bond wires (lna_package)
- RFIN_P ──┬── 1 pF ── A_p ──┬── Lp ── VB1 (decoupled)
-          │                 ├── gate M1_p    source M1_p ── Ls ── VSS      Lp:Ls = 1.75:1, k = 0.7
-          │                 └── CB ── gate M3_p (PMOS, source on VDD3)
+ RFIN_P ──┬── 0.75 pF ── A_p ──┬── Lp ── VB1 (decoupled)
+          │                    ├── gate M1_p    source M1_p ── Ls ── VSS     Lp:Ls turns 1.75:1, k = 0.7
+          │                    └── CB ── gate M3_p (PMOS, source on VDD3)
           │       X_p: drain M1, drain M3, source M2 (gate VCAS)
           │       Y_p: drain M2 ── Lk ── RL ── VDD                           Lk coupled to Lk_n
           │
           │       Y_p ── C4 ── Ms_p ──┐                          ┌── RFOUT
           │                           ├── balun primary, CT on VDD ┤
-          │       Y_n ── C4 ── Ms_n ──┘   (neutralized pair)      └── RFGND
+          │       Y_n ── C4 ── Ms_n ──┘                          └── RFGND
  RFIN_N ──┘  mirror image
 
- TRIM[3:0] ── lna_trim ── lna_bias (constant-gm core, start-up) ── VB1 VCAS VB3 VB4, IREP
+ TRIM[3:0] ── lna_trim ── lna_bias (constant-gm core + VSG/R, start-up) ── VB1 VCAS VB3 VB4, IREP
 ```
 
-| Block | File | Content |
-|---|---|---|
-| `lna_stage1` | circuits/lna_stage1.sp | input DC blocks, M1, M2, M3, CB, Rb3 and RL of both halves, the VDD3 filter, decoupling of VB1, VCAS and VB3 |
-| `lna_driver` | circuits/lna_driver.sp | Ms pair with neutralizing capacitors, C4, gate bias resistors, balun tuning, damped supply decoupling |
-| `lna_bias` | circuits/lna_bias.sp | constant-gm core, start-up, mirrors of the trimmed current, replica to IREP |
-| `lna_trim` | circuits/lna_trim.sp | 4-bit binary current DAC, (17 + code)/25 of the master current, with its switch drivers |
-| `lna_coils` | circuits/lna_coils.sp | input transformers, coupled load coils, output balun (Q = 10 at 6.5 GHz, k = 0.7) |
-| `lna_package` | circuits/lna_package.sp | 35 fF pads and 1 nH (Q = 10) bond wires on every pin |
-| `lna` | circuits/lna.sp | the top, with estimated wire loads on the nets of undrawn blocks |
+| Block | File | Content | Form |
+|---|---|---|---|
+| `lna_stage1` | circuits/lna_stage1.sp | input DC blocks, M1, M2, M3, CB, Rb3 and RL of both halves, the VDD3 filter, decoupling of VB1, VCAS and VB3 | drawn, layout/lna_stage1.tcl |
+| `lna_driver` | circuits/lna_driver.sp | DRIVER_CONTENT | drawn, layout/lna_driver.tcl |
+| `lna_bias` | circuits/lna_bias.sp | cascoded constant-gm core with a VSG/R term, start-up, cascoded mirrors of the trimmed current, replicas, IREP | drawn, layout/lna_bias.tcl |
+| `lna_trim` | circuits/lna_trim.sp | 4-bit binary current DAC, (17 + code)/25 of the master current, with its switch drivers | schematic |
+| `lna_coils` | circuits/lna_coils.sp | input transformers, coupled load coils, output balun | lumped model |
+| `lna_package` | circuits/lna_package.sp | 35 fF pads and 1 nH bond wires on every pin | lumped model |
+| `lna` | circuits/lna.sp | the top | netlist |
 
 ## Pins
 
@@ -43,64 +43,102 @@ This is release 0.1: every block is a transistor schematic, simulated with estim
 | RFGND | ground | cold end of the balun secondary |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | core ground |
-| TRIM[3:0] | input | trim code, 0 and VDD levels, code 8 is nominal; must be driven |
-| IREP | output | replica of the trimmed master current, sourced into a tester holding 0.3 V; leave it open in use |
+| TRIM[3:0] | input | trim code, 0 and VDD levels; must be driven |
+| IREP | output | replica of the trimmed master current, sourced into a tester that holds 0.3 V; leave it open in use |
 
-## Results at typical
+## Conditions
 
-Every figure below is from the schematic at the tt corner (1.2 V, 27 C) with trim code 8, made by `make typical` at commit 564f771. The limits are the specification's.
+Every bench runs the whole amplifier with its package. The source is 100 ohm differential, the load 50 ohm, both at 290 K for the noise figure. The corners are those of the specification, tt, slow_cold, slow_hot and fast_cold, and a fifth, ss_bcs_hot (ss MOS, bcs passives, 1.08 V, 85 C), which is the worst crossing of the MOS corner against the passives in the crossing record of doc/design_notes.rst. Supply rejection runs 10 fixed-seed mismatch samples at every corner.
 
-| Figure | Value | Limit |
-|---|---|---|
-| S21, least from 3.1 to 8 GHz | 16.32 dB | at least 10 dB |
-| S21 at 6.5 GHz | 17.99 dB | at least 10 dB |
-| Sdd11, greatest from 3.1 to 8 GHz | -11.47 dB | at most -7 dB (stretch -10 dB) |
-| Noise figure, greatest from 3.1 to 8 GHz | 3.35 dB | at most 5 dB |
-| Noise figure spread | 0.53 dB | at most 0.8 dB |
-| Supply rejection, least of 10 mismatch samples | 35.81 dB | at least 30 dB |
-| Power after start-up | 17.57 mW | at most 24 mW |
-| Rollett K, least from 1 to 20 GHz | 1898 | at least 1 |
-| B1f, least from 1 to 20 GHz | 0.146 | at least 0 |
-| Start-up, 1 us and 100 us ramps | 0.11 us, 7.88 us | at most 10 us |
-| Input 1 dB compression at 6.5 GHz | -18.14 dBm | stretch, at least -20 dBm |
-| Least VDS - VDSAT of the signal devices | 157 mV | project row, at least 50 mV |
-| Ripple after a supply kick, any source balun | 0.000 mV | project rows, at most 1 mV |
+Each bench first runs the production trim in its own ngspice session. It holds IREP at 0.3 V, reads it at codes 0 to 15, lets trim/procedure.py pick the code nearest the typical die's IREP at code 8 at the same supply and temperature (the committed table trim/targets.csv, made by `make trim-table`), and then runs its analysis at that code with IREP open.
 
-![S21 and Sdd11 at the four corners](doc/gain_match.png)
+The lumped elements carry their conductor's DC resistance and a loss that grows with frequency, set for Q = 10 at 6.5 GHz. Each is an ideal inductor in series with a DC resistance and a two-section skin-effect ladder (sections at 1.3 and 12 GHz, the second 1.8 times the first), and tests/test_lumped.py holds Q at 6.5 GHz within 1% and the coupling within 1% of 0.7 for every element.
 
-![Noise figure at the four corners](doc/noise_figure.png)
+| Element | Inductance | DC resistance | Basis |
+|---|---|---|---|
+| Bond wire, every pin | 1 nH | 0.1 ohm | 1 mm of 18 um gold wire |
+| Input transformer, each half | Lp 2.6 nH, Ls = Lp / 1.75^2, k = 0.7 | 1.1 ohm per nH | on-chip TopMetal2 winding, 11 mohm/sq, 10 um wide, about 1 mm per nH |
+| Load coils, coupled pair | 3.0 nH a half, k = 0.7 | 1.1 ohm per nH | as above |
+| Output balun | BALUN_VALUES, k = 0.7 | 1.1 ohm per nH | as above |
 
-The plots are drawn by doc/plots.py (`make plots`) from `signoff sim` runs of the sparams and noise benches at commit 564f771.
+## Results
 
-At the other corners every binding row is met on the schematic, and the gain at 6.5 GHz falls to 16.19 dB at slow_cold, 1.80 dB below typical. That spread is open until the trim procedure exists, and stands in signoff/pending with the other open items. doc/design_notes.rst has the corner figures and the design history, and doc/design_review.rst the review findings and the tests that cover them.
+RESULTS_TEXT
+
+![S21 and Sdd11 at every corner](doc/gain_match.png)
+
+![Noise figure at every corner](doc/noise_figure.png)
+
+![Layout of lna_stage1](doc/layout_lna_stage1.png)
+
+![Layout of lna_driver](doc/layout_lna_driver.png)
+
+![Layout of lna_bias](doc/layout_lna_bias.png)
+
+The plots are drawn by doc/plots.py (`make plots`) from `signoff sim` runs of the sparams and noise benches, with the limits read from signoff's configuration, and the layout pictures by layout/render.py (`make layout-pictures`) from the GDS that `make layout` writes.
+
+M3 costs noise rather than saving it. Its path cancels gm3 k Rs / n of M1's channel noise at node X while its own noise reaches node X undegenerated, so every size and feed tried raised the noise figure against the same stage with M3 removed and its current given to M2. M3 is kept at 10 um, the smallest that still draws with a CB above its gate wiring, and it costs 0.18 dB of greatest noise figure at tt against the stage without it (the M3 table of doc/design_notes.rst).
+
+What is not met stands in signoff/pending, one row each with its best figure, and CI prints that list. doc/design_notes.rst has the studies, records and design history, and doc/design_review.rst the review findings and the tests that cover them.
 
 ## Using the project
 
-You need the tools of this machine: ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest, and `signoff`.
+You need the tools of this machine and the Python packages of requirements.txt, which .ci/run installs.
 
-`signoff` is the project's sign-off command and a required tool. It runs every bench at every corner, holds each figure to the specification's limits, plants the faults listed in signoff/unawideband.toml, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the case for this release.
+| Tool | Version |
+|---|---|
+| ngspice | 45 |
+| Magic | 8.3.629 |
+| KLayout | 0.30.8, and the klayout Python module 0.30.12 |
+| Netgen | 1.5.321 |
+| signoff | 1.6c |
+| Python | 3.11.7, with numpy 2.4.6, scipy 1.17.1, scikit-rf 2.3.0, matplotlib 3.11.2 and pytest 9.2.0 |
+| IHP SG13G2 PDK | under `$PDK_ROOT` |
+
+`signoff` is the project's sign-off command and a required tool. It runs every bench at every corner, holds each figure to the specification's limits, checks DRC, LVS and the extracted blocks, plants the faults listed in the configurations, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | runs every bench at the typical corner and prints the results table |
-| `make test` | what CI runs: the pytest suite, then `signoff run signoff/unawideband.toml`, then prints signoff/pending |
-| `make study` | runs the design studies of doc/design_notes.rst at the typical corner |
+| `make test` | what CI runs: the pytest suite, the layouts, the merged extracted netlists, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws lna_stage1, lna_driver and lna_bias with Magic into build/gds/ |
+| `make merged` | extracts the drawn blocks and merges their parallel fingers for simulation (build/extracted/) |
+| `make layout-pictures` | draws the layout pictures into build/png/ |
+| `make trim-table` | regenerates trim/targets.csv from typical-process runs |
+| `make crossings`, `make decomposition`, `make mismatch` | the records of doc/design_notes.rst, outside CI |
+| `make study` | the design studies of doc/design_notes.rst |
 | `make plots` | redraws the PNG plots in doc/ |
 | `make clean` | removes build/ |
 
 To run one bench at one corner while you work, use `signoff sim signoff/unawideband.toml sparams --corner slow_hot`.
+
+## Production trim
+
+The tester holds IREP at 0.3 V, steps TRIM[3:0] through codes 0 to 15 and reads the current at each. trim/procedure.py then gives the code:
+
+```python
+from trim.procedure import parse_readings, pick_code, read_table, target_current
+
+currents = parse_readings(readings)            # (code, amperes) pairs, in any order
+target = target_current(temperature, supply, read_table())
+code, note = pick_code(currents, target)
+```
+
+The target is interpolated in trim/targets.csv at the die's temperature and supply. A target outside the readings is reported in `note` and the nearest end code used. Readings that are missing, duplicated, not numeric, not monotonic in code, or below half the target raise `TrimError`, because they mean a dead core or a broken DAC, and no code is given. The benches run the same procedure through trim/pick.py, which exits non-zero and writes no code in that case.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | circuits/ | the hand-written SPICE subcircuits, one block a file |
-| benches/ | the ngspice decks that signoff runs, and benches/study/ for the design studies |
-| measure/ | the measurement package that each bench runs as its post script: mixed-mode conversion, noise figure, supply rejection, Rollett K and B1f, compression point, start-up guard |
-| tests/ | pytest tests of the measurement package, with the decks they run in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits (a copy, never edited) and the pending list |
-| doc/ | design notes, design review, plots and their generator |
+| layout/ | the Magic scripts of the drawn blocks, the GDS post-processing, the finger merge and the layout pictures |
+| benches/ | the ngspice decks that signoff runs, benches/benches.toml, and benches/study/ for the design studies and records |
+| measure/ | the measurement package that each bench runs as its post script |
+| trim/ | the production trim procedure, its target table and the table's generator |
+| tests/ | pytest tests, with the decks they run in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits (copies, never edited) and the pending list |
+| doc/ | design notes, design review, plots and their generators |
 
 ## Measurement conventions
 
-S-parameters come from a three-port `.sp` run and are converted to mixed mode with scikit-rf. The noise figure is the total output noise over 4 k T0 (100 ohm) |Hdd|^2, with both source resistors noisy at 290 K and the load noiseless. Supply rejection is the gain from the differential voltage at the RFIN pins over the gain from a ripple injected at the die side of the VDD bond wire, each measured to RFOUT. The start-up bench prints its settle time only when the settled supply current is above half the typical current, within 10% of the operating point's, and the start-up device draws under 1 uA. Each figure is printed as `name = value`, and a post script that cannot read its result files exits non-zero without printing a figure.
+S-parameters come from a three-port `.sp` run and are converted to mixed mode with scikit-rf. The noise figure is the total output noise over 4 k T0 (100 ohm) |Hdd|^2, with both source resistors noisy at 290 K and the load noiseless. Supply rejection is the gain from the differential voltage at the board side of the RFIN bond wires over the gain from a ripple at the VDD pin, each measured to RFOUT. Headroom is VDS - VDSAT read from copies of each device that follow its nets, because the extracted netlists hide the devices' own operating points. The start-up and restart benches print their settle time only when the settled supply current is above half the typical current, within 10% of the operating point's, and the start-up device draws under 1 uA. Each figure is printed as `name = value`, and a post script that cannot read its result files exits non-zero without printing a figure.
