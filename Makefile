@@ -55,11 +55,10 @@ build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py layout/e
 	signoff extract layout/extract.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
-# pictures of the drawn blocks
-layout-pictures: $(LAYOUTS:%=build/png/%.png)
+# pictures of the drawn blocks, committed with their generator
+layout-pictures: $(LAYOUTS:%=doc/layout_%.png)
 
-build/png/%.png: build/gds/%.gds layout/render.py
-	@mkdir -p build/png
+doc/layout_%.png: build/gds/%.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
 # what CI runs

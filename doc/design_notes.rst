@@ -444,6 +444,47 @@ xm1p        218   157        115       173        132          111         228  
 
 Its DAC cells kept 263 mV or more.
 
+Headroom of the VCAS source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias_headroom row misses on xmsrc2 alone, at slow_cold, slow_hot and ss_bcs_hot (README results table). At slow_hot it has -41.3 mV of VDS - VDSAT, on the schematic as on the extracted blocks, and the next bias device, xmsinkg, keeps 83.6 mV (schematic run below). The budget is one weak-inversion VDSAT plus 50 mV under the 1.078 V die rail, VGS2 at M2's density, and VDSAT1 plus 50 mV for M1, and at ss, 1.08 V, 85 C it is about 50 mV short. The attempts below ran ``signoff sim ... sparams --corner tt,slow_hot,fast_cold --schematic`` and ``noise --corner tt --schematic`` on study copies of commit 65214c8 that change only what the first column says. Headroom is the least VDS - VDSAT of the signal devices, bias headroom that of the bias and DAC devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Bias headroom, slow_hot
+     - Headroom, fast_cold
+     - S21 at 6.5 GHz, tt
+     - S21 least, worst of the three
+     - NF greatest, tt
+   * - as built
+     - -41.3 mV
+     - 57.3 mV
+     - 18.17 dB
+     - 12.03 dB
+     - 3.37 dB
+   * - node X lowered, xrx segments 17.5 um
+     - -21.1 mV
+     - 39.0 mV
+     - 18.13 dB
+     - 11.97 dB
+     - not run
+   * - M2 150 um, its replica 0.75 um
+     - -6.4 mV
+     - 54.8 mV
+     - 16.66 dB
+     - 12.25 dB
+     - 3.38 dB
+   * - 650 ohm from VDD3 to each node X, M2's replica 1.0 um
+     - 23.3 mV
+     - 80.7 mV
+     - 17.16 dB
+     - 10.49 dB
+     - 3.83 dB
+
+Lowering node X trades the VCAS source against M1, which then misses the headroom row at fast_cold. A wider M2 lowers VGS2 but adds its capacitance to node X and costs 1.5 dB of gain at 6.5 GHz. A bleeder that takes half of M1's current past M2 lowers VGS2 most, but its noise and the lower M2 current cost 0.46 dB of noise figure and 1.6 dB of S21 at the fast_cold band edge, and it still leaves 27 mV to find. None of the three closes the row without losing another, so the row stays in signoff/pending with the figure as built.
+
 Start-up and restart
 ~~~~~~~~~~~~~~~~~~~~
 

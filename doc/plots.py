@@ -1,7 +1,9 @@
-"""Draw the datasheet curves from signoff sim runs of the sparams and noise benches.
+"""Datasheet curves from signoff sim runs of the sparams and noise benches.
 
 Writes doc/gain_match.png and doc/noise_figure.png. Each corner is simulated
-afresh with `signoff sim`, so the plots show the circuits as committed.
+afresh with `signoff sim`, so the plots show the circuits as committed, with
+the drawn blocks extracted and the trim code that each bench picks. Corners
+and limits come from the sign-off configuration.
 """
 
 import os
@@ -9,6 +11,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 
 import matplotlib
 
@@ -23,8 +26,20 @@ from measure.results import read_table  # noqa: E402
 from measure.sparams import S_NAMES  # noqa: E402
 
 CONFIG = "signoff/unawideband.toml"
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
+LIMITS = "signoff/unawideband.limits.toml"
 BAND = (3.1, 8.0)
+
+
+def configuration():
+    """Corners and row limits of the sign-off configuration."""
+    corners, limits = [], {}
+    for path in (LIMITS, CONFIG):
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            data = tomllib.load(handle)
+        corners += [corner["name"] for corner in data.get("corner", [])]
+        for row in data.get("spec", []):
+            limits[row["name"]] = row
+    return corners, limits
 
 
 def simulate(bench, corner, keep):
@@ -44,10 +59,11 @@ def shade_band(axis):
 
 
 def main():
+    corners, limits = configuration()
     keep = tempfile.mkdtemp(prefix="unawideband_plots_")
     figure, (gain_axis, match_axis) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     noise_figure, noise_axis = plt.subplots(figsize=(6, 3.2))
-    for corner in CORNERS:
+    for corner in corners:
         folder = simulate("sparams", corner, keep)
         freq, vectors = read_table(os.path.join(folder, "sparams.dat"), S_NAMES)
         two_port = rf.differential_two_port(rf.mixed_mode(rf.three_port(freq, vectors)))
@@ -60,24 +76,24 @@ def main():
         noise_axis.plot(freq / 1e9, rf.noise_figure_db(noise["onoise_spectrum"], gain["v(rfout)"], 100.0),
                         label=corner)
 
-    gain_axis.axhline(10, color="k", linestyle="--", linewidth=0.8)
+    gain_axis.axhline(limits["s21_min"]["min"], color="k", linestyle="--", linewidth=0.8)
     gain_axis.set_ylabel("S21, dB")
     gain_axis.set_ylim(-10, 25)
-    gain_axis.legend(fontsize=8, ncol=4)
-    match_axis.axhline(-7, color="k", linestyle="--", linewidth=0.8)
+    gain_axis.legend(fontsize=8, ncol=3)
+    match_axis.axhline(limits["sdd11_max"]["max"], color="k", linestyle="--", linewidth=0.8)
     match_axis.set_ylabel("Sdd11, dB")
     match_axis.set_xlabel("frequency, GHz")
     for axis in (gain_axis, match_axis):
         shade_band(axis)
-    figure.suptitle("unawideband schematic, code 8")
+    figure.suptitle("unawideband, drawn blocks extracted, picked trim code")
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "gain_match.png"), dpi=90)
 
-    noise_axis.axhline(5, color="k", linestyle="--", linewidth=0.8)
+    noise_axis.axhline(limits["nf_max"]["max"], color="k", linestyle="--", linewidth=0.8)
     noise_axis.set_ylabel("noise figure, dB")
     noise_axis.set_xlabel("frequency, GHz")
     noise_axis.set_ylim(0, 6)
-    noise_axis.legend(fontsize=8, ncol=4)
+    noise_axis.legend(fontsize=8, ncol=3)
     shade_band(noise_axis)
     noise_figure.tight_layout()
     noise_figure.savefig(os.path.join(ROOT, "doc", "noise_figure.png"), dpi=90)

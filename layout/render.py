@@ -9,7 +9,7 @@ import klayout.lay as lay
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
-def render(gds, png, width=1200, height=800):
+def render(gds, png, width=900, height=600):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
