@@ -21,14 +21,16 @@ xdut rfin_p rfin_n rfout 0 vdd 0 trim3 trim2 trim1 trim0 irep lna
 .include $ROOT/benches/trim.inc
 
 * copies of the signal devices, for their headroom
-xhead_m1p xdut.xstage1.xp xdut.ap xdut.sp xdut.vss_die probe_nmos w=120u l=0.13u ng=24
-xhead_m1n xdut.xstage1.xn xdut.an xdut.sn xdut.vss_die probe_nmos w=120u l=0.13u ng=24
+xhead_m1p xdut.xstage1.xp xdut.ap xdut.sp xdut.vss_die probe_nmos w=100u l=0.13u ng=20
+xhead_m1n xdut.xstage1.xn xdut.an xdut.sn xdut.vss_die probe_nmos w=100u l=0.13u ng=20
 xhead_m2p xdut.yp xdut.vcas xdut.xstage1.xp xdut.vss_die probe_nmos w=100u l=0.13u ng=20
 xhead_m2n xdut.yn xdut.vcas xdut.xstage1.xn xdut.vss_die probe_nmos w=100u l=0.13u ng=20
 xhead_m3p xdut.xstage1.xp xdut.xstage1.gp xdut.vdd3 xdut.vdd3 probe_pmos w=10u l=0.13u ng=2
 xhead_m3n xdut.xstage1.xn xdut.xstage1.gn xdut.vdd3 xdut.vdd3 probe_pmos w=10u l=0.13u ng=2
-xhead_msp xdut.dp xdut.xdriver.gp xdut.vss_die xdut.vss_die probe_nmos w=80u l=0.13u ng=32
-xhead_msn xdut.dn xdut.xdriver.gn xdut.vss_die xdut.vss_die probe_nmos w=80u l=0.13u ng=32
+xhead_msp xdut.xdriver.mp xdut.xdriver.gp xdut.vss_die xdut.vss_die probe_nmos w=100u l=0.13u ng=20
+xhead_msn xdut.xdriver.mn xdut.xdriver.gn xdut.vss_die xdut.vss_die probe_nmos w=100u l=0.13u ng=20
+xhead_mcp xdut.dp xdut.vcas xdut.xdriver.mp xdut.vss_die probe_nmos w=300u l=0.13u ng=60
+xhead_mcn xdut.dn xdut.vcas xdut.xdriver.mn xdut.vss_die probe_nmos w=300u l=0.13u ng=60
 
 * copies of the bias devices that must stay saturated
 * The IREP output pair is left out, because IREP is open in use and the
@@ -69,7 +71,7 @@ set wr_singlescale
 
 * headroom of the signal and bias devices
 op
-foreach device m1p m1n m2p m2n msp msn
+foreach device m1p m1n m2p m2n msp msn mcp mcn
   let vds_{$device} = @n.xhead_{$device}.xcopy.nsg13_lv_nmos[vds]
   let vdsat_{$device} = @n.xhead_{$device}.xcopy.nsg13_lv_nmos[vdss]
 end
@@ -77,7 +79,7 @@ foreach device m3p m3n
   let vds_{$device} = @n.xhead_{$device}.xcopy.nsg13_lv_pmos[vds]
   let vdsat_{$device} = @n.xhead_{$device}.xcopy.nsg13_lv_pmos[vdss]
 end
-wrdata headroom.dat vds_m1p vdsat_m1p vds_m1n vdsat_m1n vds_m2p vdsat_m2p vds_m2n vdsat_m2n vds_m3p vdsat_m3p vds_m3n vdsat_m3n vds_msp vdsat_msp vds_msn vdsat_msn
+wrdata headroom.dat vds_m1p vdsat_m1p vds_m1n vdsat_m1n vds_m2p vdsat_m2p vds_m2n vdsat_m2n vds_m3p vdsat_m3p vds_m3n vdsat_m3n vds_msp vdsat_msp vds_msn vdsat_msn vds_mcp vdsat_mcp vds_mcn vdsat_mcn
 foreach device n2c n2 ncc nc nmc nm fpc trim sinkp sinkcp sinkv sinkcv sink3 sinkg
   let vds_{$device} = @n.xhead_{$device}.xcopy.nsg13_lv_nmos[vds]
   let vdsat_{$device} = @n.xhead_{$device}.xcopy.nsg13_lv_nmos[vdss]

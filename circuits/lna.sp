@@ -16,7 +16,7 @@ xcoils ap an sp sn vb1 rp rn yp yn dp dn rfout_die rfgnd_die vdd_die vss_die
 + lna_coils
 
 * output driver
-xdriver yp yn dp dn vb4 vdd_die vss_die rfout_die rfgnd_die lna_driver
+xdriver yp yn dp dn vb4 vcas vdd_die vss_die rfout_die rfgnd_die lna_driver
 
 * bias and trim
 xbias vdd_die vdd3 vss_die vbp itrim vb1 vcas vb3 vb4 irep_die lna_bias

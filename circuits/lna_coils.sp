@@ -75,6 +75,7 @@ xlk rp yp rn yn lna_load_pair l=3.0n
 * output balun, tuned by the drain and pad capacitance alone
 * No MIM capacitor tunes the primary or the secondary, because a MIM share
 * on a tuned node moves the gain with the MIM corner, which the trim cannot
-* see. lhalf is set for the greatest S21 at 8 GHz.
-xbalun dp dn vdd out ref lna_balun lhalf=3.4n lsec=11.56n
+* see. lhalf is set for the greatest least S21 over the band and the four
+* corners, against the drains of the extracted driver.
+xbalun dp dn vdd out ref lna_balun lhalf=2.1n lsec=7.14n
 .ends lna_coils

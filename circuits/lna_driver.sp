@@ -1,6 +1,6 @@
 * unawideband output driver
 
-.subckt lna_driver yp yn dp dn vb4 vdd vss out ref
+.subckt lna_driver yp yn dp dn vb4 vcas vdd vss out ref
 * vdd, out and ref reach no device here, because the balun needs no tuning
 * capacitors. They stay in the port list so that the top is unchanged.
 
@@ -14,20 +14,25 @@ xrbn gn vb4 vss rppd w=1u l=38u b=0 ; 9.8 kohm, 8.8 kohm at bcs and -40 C
 xcdec vb4 vss cap_cmim w=30u l=30u ; 1.35 pF
 
 * driver pair
-xmsp dp gp vss vss sg13_lv_nmos w=80u l=0.13u ng=32
-+ as=15.95p ad=15.2p ps=97.76u pd=92.16u ; 4 mA at gm/Id 7.6, 30 mS at tt
-xmsn dn gn vss vss sg13_lv_nmos w=80u l=0.13u ng=32
-+ as=15.95p ad=15.2p ps=97.76u pd=92.16u ; 4 mA at gm/Id 7.6, 30 mS at tt
+* Ms uses 5 um fingers against the 2.5 um finger of its replica, so that the
+* pair and its cascodes fit one row. The wider finger draws about 15% more
+* current at the same gate voltage, and the width is sized on that current.
+xmsp mp gp vss vss sg13_lv_nmos w=100u l=0.13u ng=20
++ as=19p ad=19p ps=107.6u pd=107.6u ; 4.6 mA at tt, 35 mS
+xmsn mn gn vss vss sg13_lv_nmos w=100u l=0.13u ng=20
++ as=19p ad=19p ps=107.6u pd=107.6u ; 4.6 mA at tt, 35 mS
 
-* cancel the gate-drain overlap of the pair
-* Each neutralizing device is an NMOS of the same length, held off, with its
-* source and drain on one drain and its gate on the opposite gate. Both of its
-* overlaps sit at the VGD of Ms, so half the width of Ms matches Cgd at every
-* MOS corner. A MIM capacitor here moved the gain at 6.5 GHz by 0.85 dB over
-* the MIM corner, and without neutralization node Y carries about 100 fF of
-* Miller load a side.
-xmnp dp gn dp vss sg13_lv_nmos w=40u l=0.13u ng=16
-+ as=8.35p ad=7.6p ps=51.68u pd=46.08u ; 30.8 fF of overlap against 30.5 fF Cgd of Ms at tt
-xmnn dn gp dn vss sg13_lv_nmos w=40u l=0.13u ng=16
-+ as=8.35p ad=7.6p ps=51.68u pd=46.08u ; 30.8 fF of overlap against 30.5 fF Cgd of Ms at tt
+* cascodes, gates on VCAS
+* They hold VDS of Ms near VCAS less their own VGS at every supply, which
+* removes the supply term of Ms (its current and drain junction), and they
+* take away the Miller multiple of Cgd, so the pair needs no neutralizing
+* devices. Three times the width of Ms keeps their VGS low enough for Ms to
+* stay 66 mV out of triode at fast_cold.
+xmcp dp vcas mp vss sg13_lv_nmos w=300u l=0.13u ng=60
++ as=57p ad=57p ps=322.8u pd=322.8u ; VGS 0.57 V at tt, Ms at VDS 0.34 V
+xmcn dn vcas mn vss sg13_lv_nmos w=300u l=0.13u ng=60
++ as=57p ad=57p ps=322.8u pd=322.8u ; VGS 0.57 V at tt, Ms at VDS 0.34 V
+
+* decouple VCAS at the cascode gates
+xcdcas vcas vss cap_cmim w=30u l=30u ; 1.35 pF
 .ends lna_driver
