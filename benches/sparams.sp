@@ -21,8 +21,8 @@ xdut rfin_p rfin_n rfout 0 vdd 0 trim3 trim2 trim1 trim0 irep lna
 .include $ROOT/benches/trim.inc
 
 * copies of the signal devices, for their headroom
-xhead_m1p xdut.xstage1.xp xdut.ap xdut.sp xdut.vss_die probe_nmos w=100u l=0.13u ng=20
-xhead_m1n xdut.xstage1.xn xdut.an xdut.sn xdut.vss_die probe_nmos w=100u l=0.13u ng=20
+xhead_m1p xdut.xstage1.xp xdut.ap xdut.sp xdut.vss_die probe_nmos w=120u l=0.13u ng=24
+xhead_m1n xdut.xstage1.xn xdut.an xdut.sn xdut.vss_die probe_nmos w=120u l=0.13u ng=24
 xhead_m2p xdut.yp xdut.vcas xdut.xstage1.xp xdut.vss_die probe_nmos w=100u l=0.13u ng=20
 xhead_m2n xdut.yn xdut.vcas xdut.xstage1.xn xdut.vss_die probe_nmos w=100u l=0.13u ng=20
 xhead_m3p xdut.xstage1.xp xdut.xstage1.gp xdut.vdd3 xdut.vdd3 probe_pmos w=10u l=0.13u ng=2
