@@ -77,5 +77,5 @@ xlk rp yp rn yn lna_load_pair l=3.0n
 * on a tuned node moves the gain with the MIM corner, which the trim cannot
 * see. lhalf is set for the greatest least S21 over the band and the four
 * corners, against the drains of the extracted driver.
-xbalun dp dn vdd out ref lna_balun lhalf=2.1n lsec=7.14n
+xbalun dp dn vdd out ref lna_balun lhalf=2.4n lsec=8.16n
 .ends lna_coils
