@@ -187,9 +187,8 @@ rect m1 [expr {[gate_x 0] - 0.405}] [expr {$y0 + 3.0}] [expr {[gate_x 0] + 0.405
 rect m1 [expr {[gate_x $last] - 0.405}] [expr {$y0 - 0.30}] [expr {[gate_x $last] + 0.405}] [expr {$y0 + 2.0}]
 
 # Lay substrate ties and source rails
-# Each tie stops short of the gate drop on its side of the row. It keeps
-# 1.7 um from the gate strap, because capacitance on gp and gn loads node Y
-# and costs about 0.005 dB of noise figure at 8 GHz for each femtofarad.
+# Each tie stops short of the gate drop on its side of the row and keeps
+# 1.7 um from the gate strap, because capacitance on gp and gn loads node Y.
 foreach {low high tie_end} [list -4.00 -3.40 [expr {$gp_end - 0.9}] 8.40 9.00 [expr {$gn_end - 0.9}]] {
     box values [um 1.0] [um [expr {$y0 + $low}]] [um [expr {$tie_end + 0.10}]] [um [expr {$y0 + $high}]]
     sg13g2::subconn_draw
@@ -246,8 +245,8 @@ for {set j 0} {$j <= $last + 1} {incr j} {
 
 # Join node m of every unit
 # Each jumper meets the bus of its half on Metal4 between the two drain
-# lines, mn near dn and mp near dp, because node m coupled to the drain line
-# of the other half added 0.015 dB to the noise figure at 8 GHz.
+# lines, mn near dn and mp near dp, so that node m of one half stays away
+# from the drain line of the other.
 foreach {low high} {1.85 2.15 2.85 3.15} {
     rect m4 [expr {[diffusion_x 1] - 0.1}] [expr {$y0 + $low}] [expr {[diffusion_x $last] + 0.1}] [expr {$y0 + $high}]
 }
