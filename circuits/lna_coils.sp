@@ -75,7 +75,8 @@ xlk rp yp rn yn lna_load_pair l=3.0n
 * output balun, tuned by the drain and pad capacitance alone
 * No MIM capacitor tunes the primary or the secondary, because a MIM share
 * on a tuned node moves the gain with the MIM corner, which the trim cannot
-* see. lhalf is set for the greatest least S21 over the band and the four
-* corners, against the drains of the extracted driver.
+* see. lhalf centres the response at 6.5 GHz against the drains of the
+* extracted cascoded driver. At 2.1 nH it peaked near 7 GHz and left S21 at
+* 3.1 GHz 0.5 dB lower at fast_cold.
 xbalun dp dn vdd out ref lna_balun lhalf=2.4n lsec=8.16n
 .ends lna_coils
