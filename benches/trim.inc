@@ -1,5 +1,11 @@
 * trim sweep and pick
 
+* find every operating point by source stepping
+* Dynamic gmin stepping can land the drawn bias on an unstable solution, 1 to
+* 2 uA off in IREP, which a transient leaves within 300 ns. Source stepping
+* raises the supplies as a die powers up and finds the stable one.
+.options gminsteps=-1
+
 * tester on IREP, holding it at 0.3 V during the sweep and open afterwards
 .param tester = 1
 vtester tester_pin 0 dc 0.3

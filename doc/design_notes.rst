@@ -168,7 +168,56 @@ The first-order formula falls across the band while the simulated conductance st
 Driver gm from the kit's device
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make study`` (gmid.sp) steps the gate of a 10 um sg13_lv_nmos at L = 0.13 um and VDS = 0.6 V: 8.1 uA/um at gm/Id 13.7 (0.50 V), 25.7 uA/um at 9.7 (0.60 V), 40.2 uA/um at 8.2 (0.65 V) and 58.9 uA/um at 7.1 (0.70 V). Ms runs near 49 uA/um, where gm/Id is about 7.5, so 3.9 mA gives 29 mS.
+``make study`` (gmid.sp) steps the gate of a 10 um sg13_lv_nmos at L = 0.13 um and VDS = 0.6 V: 8.1 uA/um at gm/Id 13.7 (0.50 V), 25.7 uA/um at 9.7 (0.60 V), 40.2 uA/um at 8.2 (0.65 V) and 58.9 uA/um at 7.1 (0.70 V). Ms ran near 49 uA/um in release 0.1, where gm/Id is about 7.5, so 3.9 mA gave 29 mS. The cascoded Ms of this release carries 4.60 mA at 35.3 mS with VDS 0.342 V at tt and code 8 (an operating-point deck on the extracted blocks at commit 8c688ac).
+
+Cascoded driver
+~~~~~~~~~~~~~~~
+
+With the Ms drains on the balun's centre tap, VDS of Ms followed the supply, and at tt and code 8 a supply of 1.08 V in place of 1.2 V cost 0.23 dB from node Y to the driver drains and 0.29 dB in stage 1 (ac runs of study copies of the sparams deck that ``signoff sim`` wrote at commit aa1f05a). The gain then fell 1.06 dB from tt to slow_hot after trim, against the fall goal of 1 dB. Retuning Lk from 2.4 to 4.0 nH and the balun primary from 2.6 to 4.2 nH a half in the same study copies moved that fall only between 0.97 and 1.18 dB, because it is a flat loss of gain and not a shift of the band.
+
+Each Ms now has a 300 um cascode whose gate is on VCAS. The cascode holds VDS of Ms near VCAS less its own VGS at every supply, and it removes the Miller multiple of Cgd, so the neutralizing devices are gone. The cascodes draw no DC from VCAS, which gets a 1.35 pF decoupling capacitor at their gates. The balun primary was retuned to centre the response on 6.5 GHz against the cascode drains. The figures below are from ``signoff sim`` of each bench on all three extracted blocks, before at commit aa1f05a and after at commit e8ad887, whose circuits are those of this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Neutralized pair, balun 3.4 nH
+     - Cascoded pair, balun 2.1 nH
+     - Cascoded pair, balun 2.4 nH
+   * - S21 at 6.5 GHz, tt / slow_cold / slow_hot / fast_cold
+     - 15.11 / 14.41 / 14.05 / 15.57 dB
+     - 16.77 / 16.40 / 16.53 / 16.11 dB
+     - 17.95 / 17.65 / 17.62 / 17.40 dB
+   * - Fall and rise against tt
+     - 1.06 / 0.46 dB
+     - 0.66 / 0 dB
+     - 0.56 / 0 dB
+   * - S21 least, worst corner
+     - 12.15 dB
+     - 12.10 dB
+     - 12.62 dB
+   * - NF greatest and spread at tt
+     - 3.39 / 0.65 dB
+     - 3.42 / 0.67 dB
+     - 3.44 / 0.69 dB
+   * - Supply rejection at tt, least of 10 samples
+     - 32.40 dB
+     - 33.25 dB
+     - 33.08 dB
+   * - Rollett K least, B1f least
+     - 282, 0.096
+     - 131, 0.072
+     - 126, 0.069
+   * - Input 1 dB compression at tt
+     - -16.29 dBm
+     - not run
+     - -17.72 dBm
+   * - Power at tt
+     - 17.82 mW
+     - not run
+     - 18.21 mW
+
+The cascode costs 1.4 dB of compression point, because Ms now sees 0.34 V of VDS in place of VDD, and 0.05 dB of noise figure. Only 2.1 and 2.4 nH were tried for the balun, so 2.4 nH is not shown to be the best value.
 
 Supply filter of M3
 ~~~~~~~~~~~~~~~~~~~~
@@ -737,7 +786,7 @@ Design failures
 ---------------
 
 Stage 1 gain fell across the band
-   With Lk = 3.5 nH and RL = 111 ohm, the gain from node A to node Y fell from 6.3 at 4 GHz to 3.2 at 8 GHz, and S21 was 6.9 dB at 8 GHz. Node Y carried 230 fF. About 125 fF of it was the driver's input, mostly the Miller multiple of the 30 fF gate-drain overlap of each Ms. Cross-coupled 31 fF capacitors now cancel that overlap. Stage 1 peaks near 4 GHz on a larger Lk and the balun peaks the driver near 8 GHz, so the two stages are staggered.
+   With Lk = 3.5 nH and RL = 111 ohm, the gain from node A to node Y fell from 6.3 at 4 GHz to 3.2 at 8 GHz, and S21 was 6.9 dB at 8 GHz. Node Y carried 230 fF. About 125 fF of it was the driver's input, mostly the Miller multiple of the 30 fF gate-drain overlap of each Ms. Cross-coupled 31 fF capacitors cancelled that overlap, and the cascoded driver of this release removes it. Stage 1 peaks near 4 GHz on a larger Lk and the balun peaks the driver near 8 GHz, so the two stages are staggered.
 
 Noise figure above 5 dB at 8 GHz
    The first cut read 5.3 dB at 8 GHz and a spread of 1.1 dB at tt. M3 (27%) and M2 (21%) dominated the output noise at 8 GHz. M3 was cut to 0.3 mA, M1 narrowed to 120 um to shrink node X, and M2 took the current that M3 gave up. The noise figure became 3.35 dB greatest with a 0.53 dB spread, on the flat coil loss of that time.
@@ -783,7 +832,7 @@ VSG/R diode starved at -40 C
    xmdp carries its feed less VSG/R. With a feed of two core currents the master current fell to 0.78 of its 27 C value at -40 C, and more VSG/R made it worse, because the diode current and its VSG shrank at low temperature. The feed is now eight core currents.
 
 Supply terms broke the trim range
-   A current that falls with VDD, taken from the master at the VSG/R node, flattened the typical gain over supply (-0.04 and -0.09 dB with a 130 kohm resistor from that node to VSS, and -0.22 and 0.00 dB with a term anchored near 1 V through a PMOS gated by vnc). Either term subtracts a large current whose size follows the process. In the trim emulation the ff_wcs crossings then needed more than code 15 (IREP 0.78 and 0.79 of target with 169 kohm, 0.63 and 0.68 with the anchored term), and the anchored term put ss_bcs at code 2. A third form steered part of a trimmed current out of the master with an NMOS pair, one gate at VDD less a trimmed current times 75 kohm and the other at a diode plus a trimmed current times 33 kohm. It held the typical die within -0.19 and +0.12 dB over supply, -0.21 and -0.11 dB over temperature and gm1 within 5%, but the ff_wcs crossings again picked code 15 (IREP 0.80 and 0.76 of target). All three were dropped, so the gain over supply stays open until either the driver's supply sensitivity falls or the DAC range grows.
+   A current that falls with VDD, taken from the master at the VSG/R node, flattened the typical gain over supply (-0.04 and -0.09 dB with a 130 kohm resistor from that node to VSS, and -0.22 and 0.00 dB with a term anchored near 1 V through a PMOS gated by vnc). Either term subtracts a large current whose size follows the process. In the trim emulation the ff_wcs crossings then needed more than code 15 (IREP 0.78 and 0.79 of target with 169 kohm, 0.63 and 0.68 with the anchored term), and the anchored term put ss_bcs at code 2. A third form steered part of a trimmed current out of the master with an NMOS pair, one gate at VDD less a trimmed current times 75 kohm and the other at a diode plus a trimmed current times 33 kohm. It held the typical die within -0.19 and +0.12 dB over supply, -0.21 and -0.11 dB over temperature and gm1 within 5%, but the ff_wcs crossings again picked code 15 (IREP 0.80 and 0.76 of target). All three were dropped. The cascoded driver then removed the driver's share of the supply term (Cascoded driver).
 
 M3 current up with the new VCAS level
    Lowering X to give the VCAS source room raised M3's VSD, and with the VB3 sink at fifteen units M3 drew 0.47 mA. The noise-figure spread at tt rose to 0.75 dB. The sink has eleven units now (M3 0.36 mA, spread 0.73 dB at tt).
@@ -833,28 +882,24 @@ Departures from the plan
      - M2 carries 2.7 mA, and the drop must fit slow_hot
    * - Lk
      - 3 to 4 nH
-     - 7.5 nH a half, coupled pair
-     - staggered tuning against 230 fF at node Y, and a low common-mode load
+     - 3.0 nH a half, coupled pair
+     - the noise-figure spread on the extracted blocks, and a low common-mode load
    * - Ms
-     - about 3 mA
-     - 3.9 mA
-     - gain at 8 GHz and the compression point
-   * - Supply decoupling
-     - none named
-     - 20 pF with 5 ohm in series, at the driver
-     - damps the common-mode loop through the VSS bond wire
+     - about 3 mA, drain on the balun
+     - 4.6 mA, cascoded on VCAS
+     - the cascode removes the supply term of Ms and its Miller load at node Y
    * - Balun
      - tuned
-     - 2.6 nH a primary half, 8.84 nH secondary, neutralized pair
-     - flat S21 with the RFOUT and RFGND bond wires in place
+     - 2.4 nH a primary half, 8.16 nH secondary, no tuning capacitors
+     - a MIM share on a tuned node moves the gain with the MIM corner, which the trim cannot see
    * - VCAS source
      - saturated at every corner
-     - weak-inversion PMOS, -20 mV at slow_hot and 9 mV at ss_bcs_hot
-     - with M2 at its density, VCAS and M1 do not both fit under a 1.08 V rail
+     - weak-inversion PMOS, short of saturation at slow_cold, slow_hot and ss_bcs_hot
+     - with M2 at its density, VCAS and M1 do not both fit under a 1.08 V rail (Headroom of the VCAS source)
    * - Gain over supply
      - within 0.25 dB from 1.08 to 1.32 V
-     - -0.74 and +0.69 dB
-     - the Ms drain voltage alone moves it about 0.45 dB each way, and supply terms in the bias broke the trim range
+     - the supply term of the decomposition record
+     - stage 1's M2 loses VDS with the supply, and supply terms in the bias broke the trim range
    * - Temperature term
      - a sum of a constant-gm and a VGS/R current
      - nine core currents less a copy of the VSG/R diode, which nets the core current plus VSG/R
@@ -872,4 +917,4 @@ Departures from the plan
      - vertical segments, equal within each resistor, 18.485 to 19.82 um
      - the values are kept, and the heads of each joint add 70 ohm
 
-Supply current at tt is 14.6 mA (17.6 mW from the start-up transient), above the plan's 13.5 mA and inside the 24 mW limit.
+The supply current at tt is above the plan's 13.5 mA and inside the 24 mW limit (power row of the README's results table).

@@ -2,7 +2,7 @@
 
 unawideband is a differential low-noise amplifier hard macro for the receive path of an ultra-wideband ranging radio. It covers 3.1 to 8 GHz, takes a 100 ohm differential input from an off-chip balun and drives a single-ended 50 ohm output. It is built on IHP SG13G2 with sg13_lv MOS, rppd resistors and cap_cmim capacitors, and runs from 1.08 to 1.32 V at -40 to 85 C, on a supply shared with the radio's digital baseband.
 
-The first stage is a cascode whose input device sees the source through an n:1 transformer (transformer-feedback matching), with a small PMOS that senses the input node. A differential common-source pair drives a 1:1 output balun. A constant-gm bias with a VSG/R temperature term sets every current, and a 4-bit current DAC on the TRIM pins scales it. A production tester reads the trimmed master current on IREP at every code and picks the code with trim/procedure.py.
+The first stage is a cascode whose input device sees the source through an n:1 transformer (transformer-feedback matching), with a small PMOS that senses the input node. A cascoded differential common-source pair drives a 1:1 output balun, which is tuned by device capacitance alone. A constant-gm bias with a VSG/R temperature term sets every current, and a 4-bit current DAC on the TRIM pins scales it. A production tester reads the trimmed master current on IREP at every code and picks the code with trim/procedure.py.
 
 In this release lna_stage1, lna_driver and lna_bias are drawn in Magic, DRC clean and LVS matched, and every bench simulates them from their extracted netlists. lna_trim is still a schematic, and the coils and bond wires are lumped models outside the drawn core.
 
@@ -16,9 +16,9 @@ In this release lna_stage1, lna_driver and lna_bias are drawn in Magic, DRC clea
           │       X_p: drain M1, drain M3, source M2 (gate VCAS)
           │       Y_p: drain M2 ── Lk ── RL ── VDD                           Lk coupled to Lk_n
           │
-          │       Y_p ── C4 ── Ms_p ──┐                          ┌── RFOUT
-          │                           ├── balun primary, CT on VDD ┤
-          │       Y_n ── C4 ── Ms_n ──┘                          └── RFGND
+          │       Y_p ── C4 ── Ms_p ── cascode (VCAS) ──┐                          ┌── RFOUT
+          │                                             ├── balun primary, CT on VDD ┤
+          │       Y_n ── C4 ── Ms_n ── cascode (VCAS) ──┘                          └── RFGND
  RFIN_N ──┘  mirror image
 
  TRIM[3:0] ── lna_trim ── lna_bias (constant-gm core + VSG/R, start-up) ── VB1 VCAS VB3 VB4, IREP
@@ -27,7 +27,7 @@ In this release lna_stage1, lna_driver and lna_bias are drawn in Magic, DRC clea
 | Block | File | Content | Form |
 |---|---|---|---|
 | `lna_stage1` | circuits/lna_stage1.sp | input DC blocks, M1, M2, M3, CB, Rb3 and RL of both halves, the VDD3 filter, decoupling of VB1, VCAS and VB3 | drawn, layout/lna_stage1.tcl |
-| `lna_driver` | circuits/lna_driver.sp | DRIVER_CONTENT | drawn, layout/lna_driver.tcl |
+| `lna_driver` | circuits/lna_driver.sp | Ms pair with cascodes on VCAS, C4, gate bias resistors, decoupling of VB4 and VCAS | drawn, layout/lna_driver.tcl |
 | `lna_bias` | circuits/lna_bias.sp | cascoded constant-gm core with a VSG/R term, start-up, cascoded mirrors of the trimmed current, replicas, IREP | drawn, layout/lna_bias.tcl |
 | `lna_trim` | circuits/lna_trim.sp | 4-bit binary current DAC, (17 + code)/25 of the master current, with its switch drivers | schematic |
 | `lna_coils` | circuits/lna_coils.sp | input transformers, coupled load coils, output balun | lumped model |
@@ -59,7 +59,7 @@ The lumped elements carry their conductor's DC resistance and a loss that grows 
 | Bond wire, every pin | 1 nH | 0.1 ohm | 1 mm of 18 um gold wire |
 | Input transformer, each half | Lp 2.6 nH, Ls = Lp / 1.75^2, k = 0.7 | 1.1 ohm per nH | on-chip TopMetal2 winding, 11 mohm/sq, 10 um wide, about 1 mm per nH |
 | Load coils, coupled pair | 3.0 nH a half, k = 0.7 | 1.1 ohm per nH | as above |
-| Output balun | BALUN_VALUES, k = 0.7 | 1.1 ohm per nH | as above |
+| Output balun | primary 2.4 nH a half, secondary 8.16 nH, k = 0.7 | 1.1 ohm per nH | as above |
 
 ## Results
 
