@@ -1,10 +1,11 @@
 * trim sweep and pick
 
-* find every operating point by source stepping
-* Dynamic gmin stepping can land the drawn bias on an unstable solution, 1 to
-* 2 uA off in IREP, which a transient leaves within 300 ns. Source stepping
-* raises the supplies as a die powers up and finds the stable one.
-.options gminsteps=-1
+* give every node a path to ground
+* The extracted bias has long resistor chains, and dynamic gmin stepping
+* through its singular matrices can land on an unstable solution, 1 to 2 uA
+* off in IREP, which a transient leaves within 300 ns. 1 Tohm to ground on
+* every node, 1 pA at 1 V, steers it to the stable one.
+.options rshunt=1e12
 
 * tester on IREP, holding it at 0.3 V during the sweep and open afterwards
 .param tester = 1
