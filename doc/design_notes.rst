@@ -6,7 +6,7 @@ These notes hold the design studies of unawideband, the design failures met on t
 Operating point
 ---------------
 
-At tt with code 8 and IREP open (``make study``, operating_point.sp, commit 5616940):
+At tt with the picked code 8, IREP open and all three blocks extracted (an operating point of the sparams deck that ``signoff run`` wrote at commit bccb99c):
 
 .. list-table::
    :header-rows: 1
@@ -17,22 +17,26 @@ At tt with code 8 and IREP open (``make study``, operating_point.sp, commit 5616
      - gm
    * - M1
      - 120 um / 0.13 um, 24 fingers
-     - 2.78 mA
-     - 27.9 mS
+     - 2.76 mA
+     - 27.6 mS
    * - M2
      - 100 um / 0.13 um, 20 fingers
-     - 2.72 mA
-     - 25.2 mS
+     - 2.69 mA
+     - 25.1 mS
    * - M3
      - 10 um / 0.13 um PMOS, 2 fingers
-     - 0.06 mA
-     - 0.75 mS
+     - 0.061 mA
+     - 0.77 mS
    * - Ms
-     - 80 um / 0.13 um, 32 fingers
-     - 4.19 mA
-     - 30.6 mS
+     - 100 um / 0.13 um, 20 fingers
+     - 4.60 mA
+     - 35.3 mS
+   * - Ms cascode
+     - 300 um / 0.13 um, 60 fingers
+     - 4.60 mA
+     - 50.1 mS
 
-The supply current is 14.3 mA, of which the bias and the DAC draw about 0.4 mA.
+The supply current is 15.2 mA, of which the bias and the DAC draw about 0.4 mA.
 
 Release 0.1 on the schematic
 ----------------------------
@@ -596,7 +600,7 @@ lna_stage1 is drawn by layout/lna_stage1.tcl (``make layout``), 244 by 161 um. M
 
 The first draw put two-finger units 0.48 um apart with full Metal2 on every strip, which gave each node X 122 fF of wiring. Units of four fingers 1.2 um apart, with Metal2 only where a strip meets its bus, give 58 fF.
 
-The wiring that the extraction adds to the RF nets is given below, from build/extracted/lna_stage1_merged.spice (``python3 layout/wiring.py build/extracted/lna_stage1_merged.spice``, commit aa1f05a). The capacitance of the devices themselves is not counted.
+The wiring that the extraction adds to the RF nets is given below, from build/extracted/lna_stage1_merged.spice (``python3 layout/wiring.py build/extracted/lna_stage1_merged.spice``, commit aa1f05a, whose lna_stage1 is that of this release). The capacitance of the devices themselves is not counted.
 
 .. list-table::
    :header-rows: 1
@@ -622,6 +626,35 @@ The wiring that the extraction adds to the RF nets is given below, from build/ex
    * - rp, rn
      - 9 fF, 11 fF
      - 7 fF to vss
+
+Driver layout
+-------------
+
+lna_driver is drawn by layout/lna_driver.tcl (``make layout``), 91 by 90 um. One diffusion row holds both halves. Each unit is eight gates of one half, Ms, six cascode fingers and Ms, and the units of the two halves alternate along the row. The n half is the p half mirrored about the middle of the row and moved one unit along it, so the two halves see the same wiring. The coupling capacitors C4, the gate resistors and the VB4 and VCAS decoupling sit around the row as MIM units of 30 um.
+
+The wiring that the extraction adds to the RF nets is given below (``python3 layout/wiring.py build/extracted/lna_driver_merged.spice``, commit bccb99c). Node m is the node between Ms and its cascode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Added capacitance
+     - Largest part
+   * - mp, mn
+     - 47 fF
+     - 24 fF to the cascode drain of the same half
+   * - dp, dn
+     - 40 fF
+     - 24 fF to node m of the same half
+   * - gp, gn
+     - 34 fF
+     - 28 fF to vss
+   * - yp, yn
+     - 6 fF
+     - 4 fF to vss
+   * - vcas
+     - 55 fF
+     - 35 fF to vss
 
 Bias layout
 -----------
@@ -782,6 +815,41 @@ At slow_cold the trim code falls from 10 to 9 once xmtrimc has the 16 um fingers
      - 0%
      - -0.29%
 
+Records on the drawn blocks
+---------------------------
+
+The three records below ran on all three blocks extracted, at commit bccb99c, with ``make decomposition``, ``make crossings`` and ``make mismatch`` (benches/study/records.py). Each bench runs the trim sweep and pick in its own session.
+
+Gain terms
+~~~~~~~~~~
+
+The gain at 6.5 GHz with one term moved at a time from tt, first at code 8 and then at the code that the procedure picks there (benches/study/terms.toml, whose gain_code bench skips the pick). The supply and temperature rows run at tt with ``--at``.
+
+.. list-table::
+   :header-rows: 1
+
+The trim removes the rppd term and half of the MOS term, and the MIM term is gone, because no tuned node holds a MIM share. The supply term (-0.22 and +0.15 dB) is inside its 0.25 dB share since the driver was cascoded. The temperature term at -40 C (-0.31 dB) and the MOS term after trim at ss (+0.31 dB) lie above their shares of 0.25 and 0.15 dB, but they have opposite signs at slow_cold, and the gain goals hold at every corner (README results table).
+
+Crossings
+~~~~~~~~~
+
+The shortest bench of each block (sparams for lna_stage1 and lna_driver, noise for the noise figure, startup for lna_bias) at the crossings of benches/study/crossings.toml, at the picked code. The settle time is that of the 1 us ramp.
+
+.. list-table::
+   :header-rows: 1
+
+Every binding row holds at every crossing. The gain at 6.5 GHz lies between 17.72 and 18.24 dB, within 0.29 dB above and 0.23 dB below tt. ss_bcs_hot has the least Sdd11 and the greatest noise figure of the crossings, and it is the one where the bias headroom row also misses (-14.7 mV), so it is the fifth corner of signoff/unawideband.toml, with its own supply-rejection row.
+
+Mismatch at tt
+~~~~~~~~~~~~~~
+
+Ten fixed-seed mismatch samples of the sparams bench at tt, each trimmed on its own draw (``signoff sim ... sparams --corner tt --samples 10``). The last row is M1's current in mA over IREP in mA, times 1000, and its sigma is relative.
+
+.. list-table::
+   :header-rows: 1
+
+K under mismatch falls from the symmetric 139 to 77 at the least, and B1f stays at 0.075 or more, so B1f is the stability margin that the review asked to quote. IREP tracks M1's current within 4.6% (one sigma), more than the 4% trim step, so the mismatch between the replica and M1 sets most of the gain spread after trim (0.31 dB sigma).
+
 Design failures
 ---------------
 
@@ -835,7 +903,7 @@ Supply terms broke the trim range
    A current that falls with VDD, taken from the master at the VSG/R node, flattened the typical gain over supply (-0.04 and -0.09 dB with a 130 kohm resistor from that node to VSS, and -0.22 and 0.00 dB with a term anchored near 1 V through a PMOS gated by vnc). Either term subtracts a large current whose size follows the process. In the trim emulation the ff_wcs crossings then needed more than code 15 (IREP 0.78 and 0.79 of target with 169 kohm, 0.63 and 0.68 with the anchored term), and the anchored term put ss_bcs at code 2. A third form steered part of a trimmed current out of the master with an NMOS pair, one gate at VDD less a trimmed current times 75 kohm and the other at a diode plus a trimmed current times 33 kohm. It held the typical die within -0.19 and +0.12 dB over supply, -0.21 and -0.11 dB over temperature and gm1 within 5%, but the ff_wcs crossings again picked code 15 (IREP 0.80 and 0.76 of target). All three were dropped. The cascoded driver then removed the driver's share of the supply term (Cascoded driver).
 
 M3 current up with the new VCAS level
-   Lowering X to give the VCAS source room raised M3's VSD, and with the VB3 sink at fifteen units M3 drew 0.47 mA. The noise-figure spread at tt rose to 0.75 dB. The sink has eleven units now (M3 0.36 mA, spread 0.73 dB at tt).
+   Lowering X to give the VCAS source room raised M3's VSD, and with the VB3 sink at fifteen units M3 drew 0.47 mA. The noise-figure spread at tt rose to 0.75 dB. The sink was cut to eleven units (M3 0.36 mA, spread 0.73 dB at tt, commit e883a9f).
 
 Trim mirror under the cascodes in triode
    In release 0.1 the mirror devices under the cascodes gated by the core diode had VDS 5 to 73 mV short of VDSAT at every corner, and xmsinkg and xmsrc2 were short too. The cascode gates are now a diode over a resistor, so the lower devices keep 62 mV or more at every corner and crossing.

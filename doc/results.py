@@ -13,8 +13,7 @@ ROWS = [
     ("sdd11_max", "Sdd11, greatest from 3.1 to 8 GHz", "{:.2f}"),
     ("nf_max", "Noise figure, greatest from 3.1 to 8 GHz", "{:.2f}"),
     ("nf_spread", "Noise figure spread", "{:.2f}"),
-    ("psrr_min", "Supply rejection, least of 10 mismatch samples", "{:.2f}"),
-    ("psrr_fifth", "Supply rejection, least of 10 mismatch samples", "{:.2f}"),
+    ("psrr_min", "Supply rejection, least of 10 mismatch samples (psrr_fifth at ss_bcs_hot)", "{:.2f}"),
     ("power", "Power after start-up", "{:.2f}"),
     ("rollett_k", "Rollett K, least from 1 to 20 GHz", "{:.0f}"),
     ("b1f", "B1f, least from 1 to 20 GHz", "{:.3f}"),
@@ -61,7 +60,7 @@ def read_values(folder):
 def cell(row, numbers, style):
     if not numbers:
         return ""
-    if row in ("psrr_min", "psrr_fifth", "headroom", "bias_headroom", "s21_min", "gain_6g5", "b1f",
+    if row in ("psrr_min", "headroom", "bias_headroom", "s21_min", "gain_6g5", "b1f",
                "rollett_k", "ip1db"):
         return style.format(min(numbers))
     if row in ("startup",) and len(numbers) > 1:
@@ -72,6 +71,8 @@ def cell(row, numbers, style):
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "unawideband")
     values = read_values(folder)
+    for corner, numbers in values.get("psrr_fifth", {}).items():
+        values.setdefault("psrr_min", {}).setdefault(corner, []).extend(numbers)
     bounds = limits()
     print("| Figure | " + " | ".join(CORNERS) + " | Limit |")
     print("|---" * (len(CORNERS) + 2) + "|")

@@ -63,7 +63,30 @@ The lumped elements carry their conductor's DC resistance and a loss that grows 
 
 ## Results
 
-RESULTS_TEXT
+Every figure below is from `signoff run signoff/unawideband.toml` at commit bccb99c, with lna_stage1, lna_driver and lna_bias extracted and each bench at the trim code that the procedure picked in its own session. The table is written by `python3 doc/results.py` from that run's build/signoff/unawideband/spec/values.csv. Each cell gives the worst value at its corner, and rows that the specification holds at typical have one value. The limits are the specification's, except the rows on headroom, ripple, restart and trim, which are the project's own.
+
+| Figure | tt | slow_cold | slow_hot | fast_cold | ss_bcs_hot | Limit |
+|---|---|---|---|---|---|---|
+| S21, least from 3.1 to 8 GHz, dB | 13.31 | 12.97 | 13.14 | 12.62 | 12.71 | at least 10 |
+| S21 at 6.5 GHz, dB | 17.95 | 17.65 | 17.62 | 17.40 | 17.85 | at least 10 |
+| Sdd11, greatest from 3.1 to 8 GHz, dB | -12.68 | -13.80 | -12.83 | -10.84 | -10.67 | at most -7 |
+| Noise figure, greatest from 3.1 to 8 GHz, dB | 3.44 | 3.00 | 3.93 | 3.04 | 3.95 | at most 5 |
+| Noise figure spread, dB | 0.69 |  |  |  |  | at most 0.8 |
+| Supply rejection, least of 10 mismatch samples (psrr_fifth at ss_bcs_hot), dB | 33.08 | 31.88 | 31.55 | 33.47 | 31.88 | at least 30 |
+| Power after start-up, mW | 18.21 |  |  |  |  | at most 24 |
+| Rollett K, least from 1 to 20 GHz | 139 | 182 | 126 | 171 | 116 | at least 1 |
+| B1f, least from 1 to 20 GHz | 0.077 | 0.069 | 0.081 | 0.069 | 0.081 | at least 0 |
+| Start-up, 1 us and 100 us ramps, us | 0.58, 0.70 | 0.70, 4.30 | 1.03, 5.96 | 0.20, 0.22 | 1.07, 5.28 | at most 10 |
+| Restart from a held-off core, us | 1.27 | 0.86 | 1.22 | 1.02 | 0.60 | at most 10 |
+| Input 1 dB compression at 6.5 GHz, dBm | -17.72 |  |  |  |  | stretch, at least -20 |
+| Ripple after a supply kick, mV | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | at most 1 |
+| Ripple after both kicks, three source common modes, mV | 0.000 | 0.000 | 0.001 | 0.000 | 0.000 | at most 1 |
+| Headroom of the signal devices, mV | 83.5 | 86.4 | 89.2 | 57.3 | 69.2 | at least 50 |
+| Headroom of the bias and DAC devices, mV | 121.0 | 38.9 | -41.3 | 93.1 | -14.7 | at least 50 |
+| Trim code picked | 8 | 9 | 10 | 6 | 4 | at least 1, at most 14 |
+| Trim table against a fresh typical run, % | -0.28 |  |  |  |  | at least -0.5, at most 0.5 |
+
+The gain at 6.5 GHz stays within 0.56 dB below tt at every corner and never above it, against the 1 dB of each gain-spread goal. The bias headroom row misses on the VCAS source xmsrc2 at slow_cold, slow_hot and ss_bcs_hot, and stands in signoff/pending with its attempts. The model row waits for the Verilog-A model.
 
 ![S21 and Sdd11 at every corner](doc/gain_match.png)
 
