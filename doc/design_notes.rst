@@ -352,7 +352,7 @@ Typical die
      - 30.61 / 27.82
      - 18.74 / 18.48
 
-Each cell gives the value before and after. Over temperature gm1 now stays within -4.1% and +2.7% of its 27 C value and the gain within -0.17 and -0.15 dB. Over supply IREP moves -1.0% and +0.9%, but the gain still moves -0.74 and +0.69 dB, against 0.25 dB. The amplifier itself causes most of it. With every bias voltage held by an ideal source at its 1.2 V value, a study copy of commit 65af199 gave 17.78, 18.42 and 19.02 dB, and with only the balun centre tap also held at 1.2 V it gave 18.23, 18.40 and 18.55 dB. The drain voltage of the Ms pair is therefore worth about 0.45 dB each way, and a bias whose currents do not move leaves the gain outside its supply budget.
+Each cell gives the value before and after. Over temperature gm1 now stays within -4.1% and +2.7% of its 27 C value and the gain within -0.17 and -0.15 dB. Over supply IREP moves -1.0% and +0.9%, but the gain still moves -0.74 and +0.69 dB, against 0.25 dB. The amplifier itself causes most of it. With every bias voltage held by an ideal source at its 1.2 V value, a study copy of commit 65af199 gave 17.78, 18.42 and 19.02 dB, and with only the balun centre tap also held at 1.2 V it gave 18.23, 18.40 and 18.55 dB. The drain voltage of the Ms pair is therefore worth about 0.45 dB each way, and a bias whose currents do not move leaves the gain outside its supply budget. The cascoded driver of this release removes that share (Cascoded driver, and the gain terms record).
 
 Trim at the corners
 ~~~~~~~~~~~~~~~~~~~

@@ -111,8 +111,8 @@ Release 0.1 was run again on clean clones at the four corners, at more process, 
    * - RV-1
      - On a typical die at code 8 the gain at 6.5 GHz moved by 1 to 2 dB with supply and temperature, and by +1.15 and -1.04 dB with the capacitor corner alone. A trim made once at the tester cannot remove any of these terms.
      - high
-     - The bias holds gm1 over supply and temperature by itself (RV-4, RV-5). The driver lost its neutralizing and balun tuning MIM capacitors, so the tuned nodes hold device capacitance only.
-     - The decomposition table of the design notes (each term moved alone, before and after trim), and the two gain goals at the five corners after trim. The supply term is still outside its 0.25 dB budget, so the fall goal stands in signoff/pending with its attempts.
+     - The bias holds gm1 over supply and temperature by itself (RV-4, RV-5). The driver pair is cascoded on VCAS, which removes its supply term and its neutralizing capacitors, and the balun has no tuning MIM capacitors, so the tuned nodes hold device capacitance only.
+     - The gain terms record of the design notes (each term moved alone, at code 8 and after trim), and the two gain goals at the five corners after trim.
    * - RV-2
      - The trim rule met the gain row at the four corners only because the MIM corner offset the MOS and resistor corners, and at two crossings no code came within 1 dB.
      - high
@@ -192,7 +192,7 @@ Review of the revised architecture
      - The gain budget spent exactly 1 dB, so the worst crossing landed at -1.04 dB.
      - high
      - The budget is re-split, and the crossings are run as a record with the worst kept as a fifth corner.
-     - ``make crossings`` and the fifth corner. The supply term stays above its share (RV-1).
+     - ``make crossings`` and the fifth corner. The temperature term at -40 C and the MOS term after trim stay above their shares, with opposite signs (gain terms record).
    * - AR-4
      - A dead core reads near-zero IREP at every code, and the trim rule would then run every bench at code 15.
      - medium

@@ -45,9 +45,14 @@ def configuration():
 def simulate(bench, corner, keep):
     """Run one bench at one corner and copy its result files."""
     print(f"running {bench} at {corner}", flush=True)
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT, check=True,
+    # signoff sim exits 1 when any row misses, so the curves are judged by
+    # their own result files instead
+    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
                    stdout=subprocess.DEVNULL)
     source = os.path.join(ROOT, "build", "signoff", f"unawideband.sim.{bench}", "spec", bench, corner)
+    result = os.path.join(source, f"{bench}.dat")
+    if not os.path.isfile(result):
+        sys.exit(f"signoff sim of {bench} at {corner} wrote no {bench}.dat")
     target = os.path.join(keep, f"{bench}_{corner}")
     shutil.copytree(source, target)
     return target

@@ -98,7 +98,7 @@ The gain at 6.5 GHz stays within 0.56 dB below tt at every corner and never abov
 
 ![Layout of lna_bias](doc/layout_lna_bias.png)
 
-The plots are drawn by doc/plots.py (`make plots`) from `signoff sim` runs of the sparams and noise benches, with the limits read from signoff's configuration, and the layout pictures by layout/render.py (`make layout-pictures`) from the GDS that `make layout` writes.
+The plots are drawn by doc/plots.py (`make plots`, run on the circuits of commit 3b6a2d3) from `signoff sim` runs of the sparams and noise benches at every corner of signoff's configuration, with the limits read from it, and the layout pictures by layout/render.py (`make layout-pictures`) from the GDS that `make layout` writes.
 
 M3 costs noise rather than saving it. Its path cancels gm3 k Rs / n of M1's channel noise at node X while its own noise reaches node X undegenerated, so every size and feed tried raised the noise figure against the same stage with M3 removed and its current given to M2. M3 is kept at 10 um, the smallest that still draws with a CB above its gate wiring, and it costs 0.18 dB of greatest noise figure at tt against the stage without it (the M3 table of doc/design_notes.rst).
 
