@@ -1,5 +1,12 @@
 * unawideband bench parts
 
+* give every node a path to ground
+* The extracted bias has long resistor chains, and dynamic gmin stepping
+* through their singular matrices can land the trim sweep on an unstable
+* solution, 1 to 2 uA off in IREP, which a transient leaves within 300 ns.
+* 1 Tohm to ground on every node, 1 pA at 1 V, steers it to the stable one.
+.options rshunt=1e12
+
 * 100 ohm differential source from the voltage on drive
 * cm = 0: two 50 ohm legs to gnd (common mode sees 25 ohm)
 * cm = 1: balun with its centre tap grounded (common mode shorted)

@@ -1,12 +1,5 @@
 * trim sweep and pick
 
-* give every node a path to ground
-* The extracted bias has long resistor chains, and dynamic gmin stepping
-* through its singular matrices can land on an unstable solution, 1 to 2 uA
-* off in IREP, which a transient leaves within 300 ns. 1 Tohm to ground on
-* every node, 1 pA at 1 V, steers it to the stable one.
-.options rshunt=1e12
-
 * tester on IREP, holding it at 0.3 V during the sweep and open afterwards
 .param tester = 1
 vtester tester_pin 0 dc 0.3

@@ -915,7 +915,7 @@ Dogbone fingers broke the Metal1 spacing
    The 0.15 um fingers of xmpull and xmlpc have a dogbone diffusion, and a full-width poly contact lay 0.16 um corner to corner from the heads on Metal1 (M1.b), whose strips were also under the least Metal1 area (M1.d). Their poly contact is drawn at 90% width, each of them is its own diffusion, and narrow fingers get longer Metal1 strips.
 
 False operating point of the drawn bias at slow_hot
-   With all three blocks extracted, the trim sweep of the sparams bench at slow_hot read 39.39 uA at code 14 and 38.65 uA at code 15, so the trim procedure stopped on a DAC that was not monotonic and every row of that corner went without a figure (``signoff sim``, commit 1babd34). The trim bench at the same corner read 37.47 uA at code 14. A transient started from that operating point left it within 300 ns for 37.47 uA, so it was an unstable solution, which the operating point found through gmin stepping. The capacitance extraction gives the body of each of the 40 poly resistors as a conductor of its own, tied to ground only by 1e15 ohm. The script layout/merge_fingers.py now splits each body's capacitance half to each end of its resistor, and the same sweep reads 37.47 uA at code 14 and picks code 10 (commit aa1f05a). With the cascoded driver the same kind of solution came back in one mismatch sample of the psrr bench at slow_cold (code 14 read 28.63 uA against 28.65 uA at code 13, ``signoff run`` at commit 587ec33). Source stepping in place of gmin stepping avoided that solution but failed to converge at code 5 of a startup run at slow_hot. Every bench now gives each node 1 Tohm to ground (``.options rshunt=1e12`` in benches/trim.inc), which removes the singular matrices of the resistor chains, and reads 37.47 uA at code 14 on the netlist that had failed.
+   With all three blocks extracted, the trim sweep of the sparams bench at slow_hot read 39.39 uA at code 14 and 38.65 uA at code 15, so the trim procedure stopped on a DAC that was not monotonic and every row of that corner went without a figure (``signoff sim``, commit 1babd34). The trim bench at the same corner read 37.47 uA at code 14. A transient started from that operating point left it within 300 ns for 37.47 uA, so it was an unstable solution, which the operating point found through gmin stepping. The capacitance extraction gives the body of each of the 40 poly resistors as a conductor of its own, tied to ground only by 1e15 ohm. The script layout/merge_fingers.py now splits each body's capacitance half to each end of its resistor, and the same sweep reads 37.47 uA at code 14 and picks code 10 (commit aa1f05a). With the cascoded driver the same kind of solution came back in one mismatch sample of the psrr bench at slow_cold (code 14 read 28.63 uA against 28.65 uA at code 13, ``signoff run`` at commit 587ec33). Source stepping in place of gmin stepping avoided that solution but failed to converge at code 5 of a startup run at slow_hot. Every bench and study that includes benches/common.sp now gives each node 1 Tohm to ground (``.options rshunt=1e12``), which removes the singular matrices of the resistor chains, and reads 37.47 uA at code 14 on the netlist that had failed.
 
 Simulator traps
 ---------------
