@@ -6,7 +6,6 @@ import sys
 import tomllib
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "ss_bcs_hot"]
 ROWS = [
     ("s21_min", "S21, least from 3.1 to 8 GHz", "{:.2f}"),
     ("gain_6g5", "S21 at 6.5 GHz", "{:.2f}"),
@@ -29,22 +28,25 @@ ROWS = [
 ]
 
 
-def limits():
-    """Bound text and unit of every row, from the sign-off configuration."""
-    rows = {}
+def configuration():
+    """Corners and rows of the sign-off configuration."""
+    corners, rows = [], {}
     for path in ("signoff/unawideband.limits.toml", "signoff/unawideband.toml"):
         with open(os.path.join(ROOT, path), "rb") as handle:
-            for row in tomllib.load(handle).get("spec", []):
-                bounds = []
-                if "min" in row:
-                    bounds.append(f"at least {row['min']:g}")
-                if "max" in row:
-                    bounds.append(f"at most {row['max']:g}")
-                text = ", ".join(bounds)
-                if row.get("stretch"):
-                    text = f"stretch, {text}"
-                rows[row["name"]] = (text, row.get("unit", ""))
-    return rows
+            data = tomllib.load(handle)
+        corners += [corner["name"] for corner in data.get("corner", [])]
+        rows.update((row["name"], row) for row in data.get("spec", []))
+    return corners, rows
+
+
+def bound_text(row):
+    bounds = []
+    if "min" in row:
+        bounds.append(f"at least {row['min']:g}")
+    if "max" in row:
+        bounds.append(f"at most {row['max']:g}")
+    text = ", ".join(bounds)
+    return f"stretch, {text}" if row.get("stretch") else text
 
 
 def read_values(folder):
@@ -58,14 +60,13 @@ def read_values(folder):
 
 
 def cell(row, numbers, style):
+    """Worst value at one corner: the least for a row with only a lower bound."""
     if not numbers:
         return ""
-    if row in ("psrr_min", "headroom", "bias_headroom", "s21_min", "gain_6g5", "b1f",
-               "rollett_k", "ip1db"):
-        return style.format(min(numbers))
-    if row in ("startup",) and len(numbers) > 1:
+    if len(numbers) > 1 and row["name"] == "startup":
         return ", ".join(style.format(number) for number in numbers)
-    return style.format(max(numbers))
+    worst = min(numbers) if "max" not in row else max(numbers)
+    return style.format(worst)
 
 
 def main():
@@ -73,17 +74,17 @@ def main():
     values = read_values(folder)
     for corner, numbers in values.get("psrr_fifth", {}).items():
         values.setdefault("psrr_min", {}).setdefault(corner, []).extend(numbers)
-    bounds = limits()
-    print("| Figure | " + " | ".join(CORNERS) + " | Limit |")
-    print("|---" * (len(CORNERS) + 2) + "|")
+    corners, rows = configuration()
+    print("| Figure | " + " | ".join(corners) + " | Limit |")
+    print("|---" * (len(corners) + 2) + "|")
     for row, label, style in ROWS:
         if row not in values:
             print(f"row {row} has no values in {folder}", file=sys.stderr)
             sys.exit(1)
-        text, unit = bounds[row]
-        cells = [cell(row, values[row].get(corner, []), style) for corner in CORNERS]
+        cells = [cell(rows[row], values[row].get(corner, []), style) for corner in corners]
+        unit = rows[row].get("unit")
         unit_text = f", {unit}" if unit else ""
-        print(f"| {label}{unit_text} | " + " | ".join(cells) + f" | {text} |")
+        print(f"| {label}{unit_text} | " + " | ".join(cells) + f" | {bound_text(rows[row])} |")
 
 
 if __name__ == "__main__":
