@@ -112,7 +112,7 @@ def fold_bodies(lines):
         fields = line.split()
         if line.startswith("Rfloat") and fields[1] in ends:
             continue
-        if not fields or not fields[0].upper().startswith("C") or not set(fields[1:3]) & set(ends):
+        if not fields or not fields[0].upper().startswith("C") or not ends.keys() & fields[1:3]:
             kept.append(line)
             continue
         name, first, second, capacitance = fields[:4]
