@@ -127,17 +127,17 @@ Release 0.1 was run again on clean clones at the four corners, at more process, 
      - IREP moved 11.9% and M1's current 25% over 1.08 to 1.32 V, because the core and the source mirrors followed VDD.
      - medium
      - The core's output devices and every trim mirror are cascoded, with cascode gates made as a diode over a resistor.
-     - The supply sweep of the bias section of the design notes, and the trim table, whose targets move 1% over the supply range.
+     - The supply sweep of the lna_bias page (Typical die), and the trim table, whose targets move 1% over the supply range.
    * - RV-5
      - gm1 was 26.6, 30.8 and 33.0 mS at -40, 27 and 85 C.
      - medium
      - The master current is the core current plus VSG/R of a weak-inversion PMOS diode, which holds the short-channel gm1 within 5% from -40 to 85 C.
-     - The temperature sweep of the bias section of the design notes.
+     - The temperature sweep of the lna_bias page (Typical die).
    * - RV-6
      - M3 cost more noise than it cancelled, and release 0.1 compared it only against itself with its sensing path cut.
      - medium
      - The stage is compared against the same stage with M3 removed and its current given to M2. No size or feed pays, so M3 is 10 um, the least costly size that still draws.
-     - The M3 table of the design notes and the README's statement of its net effect.
+     - The M3 table of the lna_stage1 page (Noise cancellation by M3) and the README's statement of its net effect.
    * - RV-7
      - Rollett K at tt was a symmetry artefact, and no run kicked the odd mode.
      - low
@@ -187,7 +187,7 @@ Review of the revised architecture
      - A core at M1's length as the temperature term had already failed, and adds current mismatch that the trim range cannot absorb.
      - high
      - The temperature term is a weighted sum of currents from long devices, one VSG in its branch (RV-5).
-     - The temperature sweep of the bias section of the design notes.
+     - The temperature sweep of the lna_bias page (Typical die).
    * - AR-3
      - The gain budget spent exactly 1 dB, so the worst crossing landed at -1.04 dB.
      - high

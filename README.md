@@ -100,9 +100,9 @@ The gain at 6.5 GHz stays within 0.56 dB below tt at every corner and never abov
 
 The plots are drawn by doc/plots.py (`make plots`, run on the circuits of commit 3b6a2d3) from `signoff sim` runs of the sparams and noise benches at every corner of signoff's configuration, with the limits read from it, and the layout pictures by layout/render.py (`make layout-pictures`) from the GDS that `make layout` writes.
 
-M3 costs noise rather than saving it. Its path cancels gm3 k Rs / n of M1's channel noise at node X while its own noise reaches node X undegenerated, so every size and feed tried raised the noise figure against the same stage with M3 removed and its current given to M2. M3 is kept at 10 um, the smallest that still draws with a CB above its gate wiring, and it costs 0.18 dB of greatest noise figure at tt against the stage without it (the M3 table of doc/design_notes.rst).
+M3 costs noise rather than saving it. Its path cancels gm3 k Rs / n of M1's channel noise at node X while its own noise reaches node X undegenerated, so every size and feed tried raised the noise figure against the same stage with M3 removed and its current given to M2. M3 is kept at 10 um, the smallest that still draws with a CB above its gate wiring, and it costs 0.18 dB of greatest noise figure at tt against the stage without it (the M3 table on the lna_stage1 page, doc/lna_stage1.rst).
 
-What is not met stands in signoff/pending, one row each with its best figure, and CI prints that list. doc/design_notes.rst has the studies, records and design history, and doc/design_review.rst the review findings and the tests that cover them.
+What is not met stands in signoff/pending, one row each with its best figure, and CI prints that list. Each block has a page in doc/ (lna_stage1.rst, lna_driver.rst, lna_bias.rst, lna_trim.rst and lna_coils.rst) with its pins, devices, operating point, layout and studies. doc/design_notes.rst has the records that span the blocks and the design history, and doc/design_review.rst the review findings and the tests that cover them.
 
 ## Using the project
 
@@ -129,7 +129,7 @@ You need the tools of this machine and the Python packages of requirements.txt, 
 | `make layout-pictures` | draws the layout pictures into build/png/ |
 | `make trim-table` | regenerates trim/targets.csv from typical-process runs |
 | `make crossings`, `make decomposition`, `make mismatch` | the records of doc/design_notes.rst, outside CI |
-| `make study` | the design studies of doc/design_notes.rst |
+| `make study` | the design studies of the block pages in doc/ |
 | `make plots` | redraws the PNG plots in doc/ |
 | `make clean` | removes build/ |
 
@@ -160,7 +160,7 @@ The target is interpolated in trim/targets.csv at the die's temperature and supp
 | trim/ | the production trim procedure, its target table and the table's generator |
 | tests/ | pytest tests, with the decks they run in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits (copies, never edited) and the pending list |
-| doc/ | design notes, design review, plots and their generators |
+| doc/ | one page a block, design notes, design review, plots and their generators |
 
 ## Measurement conventions
 
