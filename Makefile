@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := $(basename $(notdir $(wildcard layout/lna_*.tcl)))
 
-.PHONY: all typical test check layout layout-pictures merged signoff study crossings decomposition mismatch plots trim-table clean
+.PHONY: all typical test check layout layout-pictures merged signoff study crossings decomposition mismatch spread spread-plot plots trim-table clean
 
 all: typical
 
@@ -24,8 +24,8 @@ typical:
 study:
 	$(PYTHON) benches/study/run.py
 
-# recorded runs outside CI: crossings, gain terms, mismatch at tt
-crossings decomposition mismatch:
+# recorded runs outside CI: crossings, gain terms, mismatch at tt, gain spread
+crossings decomposition mismatch spread:
 	$(PYTHON) benches/study/records.py $@
 
 # target table of the trim procedure, committed with its generator
@@ -35,6 +35,10 @@ trim-table:
 # datasheet curves, committed with their generator
 plots:
 	$(PYTHON) doc/plots.py
+
+# gain spread figure, from the CSV of make spread
+spread-plot:
+	$(PYTHON) doc/spread_plot.py
 
 # drawn blocks, from their Magic scripts
 layout: $(LAYOUTS:%=build/gds/%.gds)

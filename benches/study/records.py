@@ -1,16 +1,19 @@
-"""Recorded runs of the amplifier outside CI: gain terms, crossings and mismatch."""
+"""Recorded runs of the amplifier outside CI: gain terms, crossings, mismatch and gain spread."""
 
+import csv
 import glob
 import os
 import re
 import statistics
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 MAIN = "signoff/unawideband.toml"
 TERMS = "benches/study/terms.toml"
 CROSSINGS = "benches/study/crossings.toml"
+SPREAD = "benches/study/spread.toml"
 CROSSING_CORNERS = ["ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot", "ff_low_hot"]
 FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
 
@@ -119,8 +122,95 @@ def mismatch():
     print(table(["Figure", "Least", "Greatest", "Sigma"], rows))
 
 
+def corners_of(config):
+    """Corners of a configuration and of the files that it includes, by name, in their order."""
+    with open(os.path.join(ROOT, config), "rb") as handle:
+        data = tomllib.load(handle)
+    included = data.get("include", [])
+    corners = {}
+    for path in [included] if isinstance(included, str) else included:
+        corners.update(corners_of(path))
+    corners.update((corner["name"], corner) for corner in data.get("corner", []))
+    return corners
+
+
+def figure(figures, name, where):
+    if name not in figures:
+        raise RecordError(f"{where} printed no {name}")
+    return figures[name]
+
+
+def spread_of(rows, typical):
+    """Greatest minus least of a list of gains, and both ends about the typical gain."""
+    return (f"{max(rows) - min(rows):.2f} dB "
+            f"({min(rows) - typical:+.2f} to {max(rows) - typical:+.2f} dB about tt)")
+
+
+def spread():
+    print("gain at 6.5 GHz at code 8 and at the picked code, at the corners, crossings and samples", flush=True)
+
+    # check the study corners against their sources
+    signoff_corners = corners_of(MAIN)
+    crossing_corners = corners_of(CROSSINGS)
+    study_corners = corners_of(SPREAD)
+    for name, corner in {**signoff_corners, **crossing_corners}.items():
+        if study_corners.get(name) != corner:
+            raise RecordError(f"corner {name} of {SPREAD} differs from the sign-off or crossings configuration")
+
+    # run both benches at every corner and crossing
+    gains = {}
+    for corner in dict.fromkeys([*signoff_corners, *crossing_corners]):
+        before = only(simulate(SPREAD, "gain_code", corner))
+        after = only(simulate(SPREAD, "sparams", corner))
+        gains[corner] = (figure(before, "s21_6g5_db", f"gain_code at {corner}"),
+                         figure(after, "trim_code", f"sparams at {corner}"),
+                         figure(after, "s21_6g5_db", f"sparams at {corner}"))
+
+    # run both benches on the mismatch samples at tt
+    samples = {}
+    before = simulate(SPREAD, "gain_code", "tt", ["--samples", "10"])
+    after = simulate(SPREAD, "sparams", "tt", ["--samples", "10"])
+    names = sorted((name for name in before if "_sample_" in name), key=lambda name: int(name.split("_")[-1]))
+    if len(names) != 10 or sorted(name for name in after if "_sample_" in name) != sorted(names):
+        raise RecordError(f"expected the same 10 samples of both benches, got {', '.join(before)} "
+                          f"and {', '.join(after)}")
+    for name in names:
+        samples[name] = (figure(before[name], "s21_6g5_db", f"gain_code {name}"),
+                         figure(after[name], "trim_code", f"sparams {name}"),
+                         figure(after[name], "s21_6g5_db", f"sparams {name}"))
+
+    # tabulate and write the CSV for the plot
+    groups = [("corner", {name: gains[name] for name in signoff_corners}),
+              ("crossing", {name: gains[name] for name in crossing_corners}),
+              ("sample", samples)]
+    rows, records = [], []
+    for group, runs in groups:
+        for name, (code_eight, code, trimmed) in runs.items():
+            label = name.replace("_", " ") if group == "sample" else name
+            if group == "crossing" and name in signoff_corners:
+                label += " (also a corner)"
+            rows.append([label, f"{code_eight:.2f}", f"{code:.0f}", f"{trimmed:.2f}"])
+            records.append([group, name, f"{code_eight:.4f}", f"{code:.0f}", f"{trimmed:.4f}"])
+    print(table(["Run", "Gain at code 8, dB", "Picked code", "Gain after trim, dB"], rows))
+    print()
+    typical_before, _, typical_after = gains["tt"]
+    for group, runs in groups:
+        values = list(runs.values())
+        print(f"{group}s: spread before trim {spread_of([value[0] for value in values], typical_before)}, "
+              f"after trim {spread_of([value[2] for value in values], typical_after)}")
+
+    folder = os.path.join(ROOT, "build", "records")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "spread.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["group", "run", "gain_code8_db", "trim_code", "gain_trimmed_db"])
+        writer.writerows(records)
+    print("wrote build/records/spread.csv", flush=True)
+
+
 def main():
-    records = {"decomposition": decomposition, "crossings": crossings, "mismatch": mismatch}
+    records = {"decomposition": decomposition, "crossings": crossings, "mismatch": mismatch,
+               "spread": spread}
     chosen = sys.argv[1:] or list(records)
     unknown = [name for name in chosen if name not in records]
     if unknown:
