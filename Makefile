@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := $(basename $(notdir $(wildcard layout/lna_*.tcl)))
 
-.PHONY: all typical test check layout layout-pictures merged signoff study crossings decomposition mismatch spread spread-plot plots trim-table clean
+.PHONY: all typical test check layout layout-pictures merged model signoff study crossings decomposition mismatch spread spread-plot plots trim-table clean
 
 all: typical
 
@@ -65,8 +65,15 @@ layout-pictures: $(LAYOUTS:%=doc/layout_%.png)
 doc/layout_%.png: build/gds/%.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
+# behavioural model, compiled for ngspice
+model: build/model/unawideband.osdi
+
+build/model/unawideband.osdi: model/unawideband.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # what CI runs
-test: check layout merged signoff
+test: check layout merged model signoff
 
 check:
 	$(PYTHON) -m pytest -v tests

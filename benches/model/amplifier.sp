@@ -1,0 +1,28 @@
+* unawideband S-parameters on transistors, for the model comparison
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/circuits/lna.sp
+.include $ROOT/circuits/lna_coils.sp
+.include $ROOT/circuits/lna_package.sp
+.include $ROOT/benches/common.sp
+.param code = 8
+
+* supply and trim code
+vsupply vdd 0 {vdd}
+xtrim trim3 trim2 trim1 trim0 bench_trim code={code} level={vdd}
+
+* ports on the board, RFGND and VSS on board ground
+vport1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
+vport3 rfout 0 dc 0 ac 1 portnum 3 z0 50
+xdut rfin_p rfin_n rfout 0 vdd 0 trim3 trim2 trim1 trim0 irep lna
+.include $ROOT/benches/trim.inc
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+sp lin 50 3.1e9 8e9
+wrdata amplifier.dat s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
+.endc
+.end
