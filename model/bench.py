@@ -122,12 +122,22 @@ def write_model_parameters(values, paths):
         handle.write(f".model lna_model unawideband {fields}\n")
 
 
-def s21_at_f0(folder, name):
-    """Differential-to-single-ended S21 and Sdd11 at 6.5 GHz of a three-port run."""
+def band(folder, name):
+    """Frequencies, S21 and Sdd11 in dB of a three-port run, differential to single-ended."""
     freq, vectors = read_table(os.path.join(folder, name), S_NAMES)
     two_port = rf.differential_two_port(rf.mixed_mode(rf.three_port(freq, vectors)))
-    return (rf.at_frequency(freq, rf.db20(two_port[:, 1, 0]), extraction.F0),
-            rf.at_frequency(freq, rf.db20(two_port[:, 0, 0]), extraction.F0))
+    return freq, rf.db20(two_port[:, 1, 0]), rf.db20(two_port[:, 0, 0])
+
+
+def write_band(path, model, transistors):
+    """Model and transistor curves side by side, for the model's records."""
+    if len(model[0]) != len(transistors[0]) or abs(model[0] - transistors[0]).max() > 1.0:
+        raise BenchError("the model and transistor runs use different frequencies")
+    with open(path, "w") as handle:
+        handle.write("frequency_ghz,model_s21_db,transistor_s21_db,model_sdd11_db,transistor_sdd11_db\n")
+        for index, freq in enumerate(model[0]):
+            handle.write(f"{freq / 1e9:.3f},{model[1][index]:.3f},{transistors[1][index]:.3f},"
+                         f"{model[2][index]:.3f},{transistors[2][index]:.3f}\n")
 
 
 def main():
@@ -160,8 +170,12 @@ def main():
     if amplifier_code != code:
         raise BenchError(f"the block run picked code {code} and the transistor run {amplifier_code}")
 
-    model_s21, model_sdd11 = s21_at_f0(model, "model_sparams.dat")
-    transistor_s21, _ = s21_at_f0(amplifier, "amplifier.dat")
+    model_band = band(model, "model_sparams.dat")
+    transistor_band = band(amplifier, "amplifier.dat")
+    write_band(os.path.join(paths["SIGNOFF_DIR"], "band.csv"), model_band, transistor_band)
+    model_s21 = rf.at_frequency(model_band[0], model_band[1], extraction.F0)
+    model_sdd11 = rf.at_frequency(model_band[0], model_band[2], extraction.F0)
+    transistor_s21 = rf.at_frequency(transistor_band[0], transistor_band[1], extraction.F0)
     noise = noise_figures(os.path.join(model, "model_noise.dat"), os.path.join(model, "model_gain.dat"))
     report("trim_code", code)
     report("s21_6g5_db", model_s21)

@@ -1,0 +1,1 @@
+"""Behavioural model of unawideband and its parameter extraction."""
