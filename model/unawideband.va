@@ -14,93 +14,96 @@ module unawideband(rfin_p, rfin_n, rfout, rfgnd, vdd, vss);
   electrical [0:1] pri, sec, load, half;
   electrical out, ref, secondary;
 
+  // The defaults are the parameters that the model bench takes from the
+  // extracted blocks at tt and code 8. It writes a model card for every corner.
+
   // package, one pin's bond wire and pad
-  parameter real l_bond_rfin = 1e-9 from (0:inf);
-  parameter real r_bond_rfin = 4.1 from (0:inf);
-  parameter real c_pad_rfin = 35e-15 from [0:inf);
-  parameter real l_bond_rfout = 1e-9 from (0:inf);
-  parameter real r_bond_rfout = 4.1 from (0:inf);
-  parameter real c_pad_rfout = 35e-15 from [0:inf);
-  parameter real l_bond_rfgnd = 1e-9 from (0:inf);
-  parameter real r_bond_rfgnd = 4.1 from (0:inf);
-  parameter real c_pad_rfgnd = 35e-15 from [0:inf);
+  parameter real l_bond_rfin = 1e-09 from (0:inf);
+  parameter real r_bond_rfin = 4.08 from (0:inf);
+  parameter real c_pad_rfin = 3.5e-14 from [0:inf);
+  parameter real l_bond_rfout = 1e-09 from (0:inf);
+  parameter real r_bond_rfout = 4.08 from (0:inf);
+  parameter real c_pad_rfout = 3.5e-14 from [0:inf);
+  parameter real l_bond_rfgnd = 1e-09 from (0:inf);
+  parameter real r_bond_rfgnd = 4.08 from (0:inf);
+  parameter real c_pad_rfgnd = 3.5e-14 from [0:inf);
 
   // input network of a half: DC block, node A and the n:1 transformer
-  parameter real c_in = 0.75e-12 from (0:inf);
-  parameter real c_rfin = 0 from (-inf:inf);
-  parameter real c_a = 30e-15 from (-inf:inf);
-  parameter real g_a = 0 from (-inf:inf);
-  parameter real l_pri = 2.6e-9 from (0:inf);
+  parameter real c_in = 7.51e-13 from (0:inf);
+  parameter real c_rfin = 3.28e-15 from (-inf:inf);
+  parameter real c_a = 2.55e-14 from (-inf:inf);
+  parameter real g_a = 8.45e-05 from (-inf:inf);
+  parameter real l_pri = 2.6e-09 from (0:inf);
   parameter real r_pri = 10.6 from [0:inf);
-  parameter real l_sec = 0.85e-9 from (0:inf);
-  parameter real r_sec = 3.5 from [0:inf);
+  parameter real l_sec = 8.49e-10 from (0:inf);
+  parameter real r_sec = 3.47 from [0:inf);
   parameter real k_in = -0.7 from [-1:1];
 
   // first stage: M1 on node A and S, cascode M2, canceller M3 through CB
-  parameter real gm1 = 27.6e-3 from (0:inf);
-  parameter real gmb1 = 4e-3 from (-inf:inf);
-  parameter real gds1 = 1.5e-3 from (-inf:inf);
-  parameter real c_gs1 = 95e-15 from (-inf:inf);
-  parameter real c_gd1 = 30e-15 from (-inf:inf);
-  parameter real c_ds1 = 20e-15 from (-inf:inf);
-  parameter real tau_m1 = 0.8e-12 from (-inf:inf);
-  parameter real c_s = 60e-15 from (-inf:inf);
-  parameter real id_m1 = 2.76e-3 from (0:inf);
-  parameter real gm2 = 28e-3 from (0:inf);
-  parameter real gds2 = 1.5e-3 from (-inf:inf);
-  parameter real c_ds2 = 16e-15 from (-inf:inf);
-  parameter real tau_m2 = 0.6e-12 from (-inf:inf);
-  parameter real g_x = 0 from (-inf:inf);
-  parameter real c_x = 150e-15 from (-inf:inf);
-  parameter real gm3 = 0.6e-3 from (-inf:inf);
-  parameter real c_b = 20e-15 from (-inf:inf);
-  parameter real c_g3 = 8e-15 from (-inf:inf);
-  parameter real c_gd3 = 4e-15 from (-inf:inf);
-  parameter real g_g3 = 0.16e-3 from (-inf:inf);
+  parameter real gm1 = 0.0276 from (0:inf);
+  parameter real gmb1 = 0.00336 from (-inf:inf);
+  parameter real gds1 = 0.00239 from (-inf:inf);
+  parameter real c_gs1 = 9.86e-14 from (-inf:inf);
+  parameter real c_gd1 = 5.61e-14 from (-inf:inf);
+  parameter real c_ds1 = 1.95e-14 from (-inf:inf);
+  parameter real tau_m1 = 7.76e-13 from (-inf:inf);
+  parameter real c_s = 6.12e-14 from (-inf:inf);
+  parameter real id_m1 = 0.00276 from (0:inf);
+  parameter real gm2 = 0.0276 from (0:inf);
+  parameter real gds2 = 0.00134 from (-inf:inf);
+  parameter real c_ds2 = 1.64e-14 from (-inf:inf);
+  parameter real tau_m2 = 6.22e-13 from (-inf:inf);
+  parameter real g_x = 6.44e-05 from (-inf:inf);
+  parameter real c_x = 1.54e-13 from (-inf:inf);
+  parameter real gm3 = 0.000765 from (-inf:inf);
+  parameter real c_b = 2.04e-14 from (-inf:inf);
+  parameter real c_g3 = 1.8e-14 from (-inf:inf);
+  parameter real c_gd3 = 4.13e-15 from (-inf:inf);
+  parameter real g_g3 = 0.000161 from (-inf:inf);
 
   // stage 1 load: node Y, the coupled load coils and RL to VDD
-  parameter real c_y = 80e-15 from (-inf:inf);
-  parameter real l_load = 3e-9 from (0:inf);
+  parameter real c_y = 8.38e-14 from (-inf:inf);
+  parameter real l_load = 3e-09 from (0:inf);
   parameter real r_load = 12.3 from [0:inf);
   parameter real k_load = -0.7 from [-1:1];
-  parameter real r_l = 80 from (0:inf);
-  parameter real c_r = 20e-15 from (-inf:inf);
+  parameter real r_l = 79.6 from (0:inf);
+  parameter real c_r = 1.46e-14 from (-inf:inf);
   parameter real rl_mismatch = 0 from (-1:1);
 
   // driver: C4 into the gate of Ms, cascode Mc to node D
-  parameter real c_4 = 1.35e-12 from (0:inf);
-  parameter real c_yd = 5e-15 from (-inf:inf);
-  parameter real c_g = 150e-15 from (-inf:inf);
-  parameter real g_g = 0.2e-3 from (-inf:inf);
-  parameter real c_gds = 30e-15 from (-inf:inf);
-  parameter real gm_s = 35e-3 from (0:inf);
-  parameter real tau_s = 0.6e-12 from (-inf:inf);
-  parameter real id_ms = 4.6e-3 from (0:inf);
-  parameter real g_m = 5e-3 from (-inf:inf);
-  parameter real c_m = 200e-15 from (-inf:inf);
-  parameter real gm_c = 55e-3 from (0:inf);
-  parameter real gds_c = 2e-3 from (-inf:inf);
-  parameter real c_ds_c = 24e-15 from (-inf:inf);
-  parameter real tau_c = 0.7e-12 from (-inf:inf);
-  parameter real c_d = 150e-15 from (-inf:inf);
-  parameter real g_d = 0 from (-inf:inf);
+  parameter real c_4 = 1.36e-12 from (0:inf);
+  parameter real c_yd = 4.23e-15 from (-inf:inf);
+  parameter real c_g = 1.23e-13 from (-inf:inf);
+  parameter real g_g = 0.0003 from (-inf:inf);
+  parameter real c_gds = 4.56e-14 from (-inf:inf);
+  parameter real gm_s = 0.0352 from (0:inf);
+  parameter real tau_s = 5.9e-13 from (-inf:inf);
+  parameter real id_ms = 0.0046 from (0:inf);
+  parameter real g_m = 0.00303 from (-inf:inf);
+  parameter real c_m = 3.36e-13 from (-inf:inf);
+  parameter real gm_c = 0.0546 from (0:inf);
+  parameter real gds_c = 0.00264 from (-inf:inf);
+  parameter real c_ds_c = 2.38e-14 from (-inf:inf);
+  parameter real tau_c = 7.14e-13 from (-inf:inf);
+  parameter real c_d = 1.85e-13 from (-inf:inf);
+  parameter real g_d = 2.17e-05 from (-inf:inf);
 
   // output balun, centre tap on VDD
-  parameter real l_half = 2.4e-9 from (0:inf);
+  parameter real l_half = 2.4e-09 from (0:inf);
   parameter real r_half = 9.8 from [0:inf);
   parameter real k_halves = -0.7 from [-1:1];
-  parameter real l_out = 8.16e-9 from (0:inf);
+  parameter real l_out = 8.16e-09 from (0:inf);
   parameter real r_out = 33.3 from [0:inf);
   parameter real k_balun = 0.7 from [-1:1];
 
   // A transconductance gm lags by its delay tau, gm (1 - j w tau).
 
   // channel noise: M1 referred to its gate, the rest as drain currents
-  parameter real vn_m1 = 0.6e-9 from [0:inf);
-  parameter real in_m2 = 16e-12 from [0:inf);
-  parameter real in_m3 = 3e-12 from [0:inf);
-  parameter real in_ms = 18e-12 from [0:inf);
-  parameter real in_mc = 20e-12 from [0:inf);
+  parameter real vn_m1 = 6.95e-10 from [0:inf);
+  parameter real in_m2 = 1.86e-11 from [0:inf);
+  parameter real in_m3 = 4.11e-12 from [0:inf);
+  parameter real in_ms = 2.2e-11 from [0:inf);
+  parameter real in_mc = 2.74e-11 from [0:inf);
 
   real thermal, m_in, m_load, m_halves, m_balun, r_l_side;
   genvar side;
