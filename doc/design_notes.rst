@@ -26,7 +26,7 @@ The settle time on the 100 us ramp is set by the ramp itself. The supply current
 Records on the drawn blocks
 ---------------------------
 
-The three records below ran on all three blocks extracted, at commit bccb99c, with ``make decomposition``, ``make crossings`` and ``make mismatch`` (benches/study/records.py). Each bench runs the trim sweep and pick in its own session.
+The three records below ran on all three blocks extracted, at commit b4cbc11, whose circuits and benches are those of bccb99c, with ``make decomposition``, ``make crossings`` and ``make mismatch`` (benches/study/records.py). Each bench runs the trim sweep and pick in its own session.
 
 Gain terms
 ~~~~~~~~~~
@@ -36,7 +36,68 @@ The gain at 6.5 GHz with one term moved at a time from tt, first at code 8 and t
 .. list-table::
    :header-rows: 1
 
-The trim removes the rppd term and half of the MOS term, and the MIM term is gone, because no tuned node holds a MIM share. The supply term (-0.22 and +0.15 dB) is inside its 0.25 dB share since the driver was cascoded. The temperature term at -40 C (-0.31 dB) and the MOS term after trim at ss (+0.31 dB) lie above their shares of 0.25 and 0.15 dB, but they have opposite signs at slow_cold, and the gain goals hold at every corner (README results table).
+   * - Term
+     - Run
+     - Code 8
+     - Picked code
+     - Code
+   * - typical
+     - tt, 1.2 V, 27 C
+     - 17.95 dB
+     - 17.95 dB
+     - 8
+   * - supply
+     - tt vdd 1.08
+     - -0.22 dB
+     - -0.22 dB
+     - 8
+   * - supply
+     - tt vdd 1.32
+     - +0.15 dB
+     - +0.15 dB
+     - 8
+   * - temperature
+     - tt temp -40.0
+     - -0.31 dB
+     - -0.31 dB
+     - 8
+   * - temperature
+     - tt temp 85.0
+     - +0.04 dB
+     - +0.04 dB
+     - 8
+   * - MOS
+     - mos ss
+     - +0.65 dB
+     - +0.31 dB
+     - 7
+   * - MOS
+     - mos ff
+     - -0.53 dB
+     - -0.17 dB
+     - 9
+   * - rppd
+     - res wcs
+     - -1.07 dB
+     - -0.02 dB
+     - 11
+   * - rppd
+     - res bcs
+     - +1.11 dB
+     - -0.00 dB
+     - 5
+   * - MIM
+     - cap wcs
+     - -0.02 dB
+     - -0.02 dB
+     - 8
+   * - MIM
+     - cap bcs
+     - +0.01 dB
+     - +0.01 dB
+     - 8
+
+The trim removes the rppd term and half of the MOS term, and the MIM term is gone, because no tuned node holds a MIM share. The supply term (-0.22 and +0.15 dB) is inside its 0.25 dB share since the driver was cascoded. The temperature term at -40 C (-0.31 dB) and the MOS term after trim at ss (+0.31 dB) lie above their shares of 0.25 and 0.15 dB, but they have opposite signs at slow_cold, and the gain goals hold at every corner (the datasheet's gain spread table).
 
 Crossings
 ~~~~~~~~~
@@ -45,6 +106,61 @@ The shortest bench of each block (sparams for lna_stage1 and lna_driver, noise f
 
 .. list-table::
    :header-rows: 1
+
+   * - Crossing
+     - Code
+     - S21 least, dB
+     - S21 at 6.5 GHz, dB
+     - Sdd11 greatest, dB
+     - NF greatest, dB
+     - Headroom, mV
+     - B1f least
+     - Settle, us
+   * - ss_bcs_cold
+     - 4
+     - 12.46
+     - 17.78
+     - -11.00
+     - 3.02
+     - 61.6
+     - 0.069
+     - 0.63
+   * - ss_bcs_hot
+     - 4
+     - 12.71
+     - 17.85
+     - -10.67
+     - 3.95
+     - 69.2
+     - 0.081
+     - 1.07
+   * - ff_wcs_cold
+     - 13
+     - 13.64
+     - 17.80
+     - -13.49
+     - 2.90
+     - 90.4
+     - 0.070
+     - 0.08
+   * - ff_wcs_hot
+     - 13
+     - 14.15
+     - 18.24
+     - -12.35
+     - 3.69
+     - 110.4
+     - 0.081
+     - 0.79
+   * - ff_low_hot
+     - 9
+     - 13.41
+     - 17.72
+     - -12.58
+     - 3.83
+     - 71.2
+     - 0.086
+     - 1.06
 
 Every binding row holds at every crossing. The gain at 6.5 GHz lies between 17.72 and 18.24 dB, within 0.29 dB above and 0.23 dB below tt. ss_bcs_hot has the least Sdd11 and the greatest noise figure of the crossings, and it is the one where the bias headroom row also misses (-14.7 mV), so it is the fifth corner of signoff/unawideband.toml, with its own supply-rejection row.
 
@@ -55,6 +171,35 @@ Ten fixed-seed mismatch samples of the sparams bench at tt, each trimmed on its 
 
 .. list-table::
    :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+     - Sigma
+   * - S21 at 6.5 GHz, dB
+     - 17.231
+     - 18.269
+     - 0.308
+   * - Sdd11 greatest, dB
+     - -13.513
+     - -12.276
+     - 0.360
+   * - Rollett K least
+     - 76.583
+     - 151.011
+     - 21.128
+   * - B1f least
+     - 0.075
+     - 0.078
+     - 0.001
+   * - Trim code
+     - 7.000
+     - 8.000
+     - 0.483
+   * - M1 current over IREP
+     - 85.19
+     - 100.19
+     - 4.59 %
 
 K under mismatch falls from the symmetric 139 to 77 at the least, and B1f stays at 0.075 or more, so B1f is the stability margin that the review asked to quote. IREP tracks M1's current within 4.6% (one sigma), more than the 4% trim step, so the mismatch between the replica and M1 sets most of the gain spread after trim (0.31 dB sigma).
 
