@@ -104,6 +104,16 @@ def crossings():
     print(table(["Crossing", "Code", "S21 least, dB", "S21 at 6.5 GHz, dB", "Sdd11 greatest, dB",
                  "NF greatest, dB", "Headroom, mV", "B1f least", "Settle, us"], rows))
 
+    # keep the figures for the datasheet's table
+    folder = os.path.join(ROOT, "build", "records")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "crossings.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["crossing", "trim_code", "s21_min_db", "s21_6g5_db", "sdd11_max_db",
+                         "nf_max_db", "headroom_mv", "b1f_min", "settle_us"])
+        writer.writerows([row[:8] + [row[8].replace(", ", " ")] for row in rows])
+    print("wrote build/records/crossings.csv", flush=True)
+
 
 def mismatch():
     print("10 mismatch samples at tt, each trimmed on its own draw", flush=True)
