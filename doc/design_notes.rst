@@ -9,7 +9,7 @@ These notes hold the records of unawideband that span more than one block, the d
 - the lna_trim page (doc/lna_trim.rst), the trim DAC
 - the lna_coils page (doc/lna_coils.rst), the lumped coils and the package
 
-Every figure, here and on the block pages, names the run that made it. ``signoff sim`` means ``signoff sim signoff/unawideband.toml BENCH --corner CORNER``, and ``make study`` runs benches/study/run.py, whose studies run at the typical corner unless they say otherwise. The figures of the whole amplifier at every corner are in the README's results table and are not repeated here. Sections that describe a study made before the blocks were drawn say so, and their figures come from the schematic of the commit they name.
+Every figure, here and on the block pages, names the run that made it. ``signoff sim`` means ``signoff sim signoff/unawideband.toml BENCH --corner CORNER``, and ``make study`` runs benches/study/run.py, whose studies run at the typical corner unless they say otherwise. The figures of the whole amplifier over the corners and crossings are in the datasheet (doc/datasheet.rst) and are not repeated here. Sections that describe a study made before the blocks were drawn say so, and their figures come from the schematic of the commit they name.
 
 Operating point
 ---------------
@@ -270,6 +270,9 @@ Dogbone fingers broke the Metal1 spacing
 False operating point of the drawn bias at slow_hot
    With all three blocks extracted, the trim sweep of the sparams bench at slow_hot read 39.39 uA at code 14 and 38.65 uA at code 15, so the trim procedure stopped on a DAC that was not monotonic and every row of that corner went without a figure (``signoff sim``, commit 1babd34). The trim bench at the same corner read 37.47 uA at code 14. A transient started from that operating point left it within 300 ns for 37.47 uA, so it was an unstable solution, which the operating point found through gmin stepping. The capacitance extraction gives the body of each of the 40 poly resistors as a conductor of its own, tied to ground only by 1e15 ohm. The script layout/merge_fingers.py now splits each body's capacitance half to each end of its resistor, and the same sweep reads 37.47 uA at code 14 and picks code 10 (commit aa1f05a). With the cascoded driver the same kind of solution came back in one mismatch sample of the psrr bench at slow_cold (code 14 read 28.63 uA against 28.65 uA at code 13, ``signoff run`` at commit 587ec33). Source stepping in place of gmin stepping avoided that solution but failed to converge at code 5 of a startup run at slow_hot. Every bench and study that includes benches/common.sp now gives each node 1 Tohm to ground (``.options rshunt=1e12``), which removes the singular matrices of the resistor chains, and reads 37.47 uA at code 14 on the netlist that had failed.
 
+Model gain below the transistors
+   The first cut of the Verilog-A model held reciprocal capacitances and real transconductances, and read 0.64 dB below the transistors' S21 at 6.5 GHz at tt (``signoff sim ... model --corner tt`` before commit b4cbc11). The node admittances of the extracted blocks showed why: Y(S, A) and Y(A, S) of M1 differ by 0.87 mS in their imaginary parts, and Y(M, G) of Ms by 0.85 mS, which no reciprocal capacitance gives. A delay of 0.6 to 0.8 ps on each transconductance, with the drain-source capacitances of M1, M2 and the driver's cascode, accounts for both entries of every pair, and the error fell to 0.10 dB (the model page, doc/model.rst).
+
 Simulator traps
 ---------------
 
@@ -338,4 +341,4 @@ Departures from the plan
      - vertical segments, equal within each resistor, 18.485 to 19.82 um
      - the values are kept, and the heads of each joint add 70 ohm
 
-The supply current at tt is above the plan's 13.5 mA and inside the 24 mW limit (power row of the README's results table).
+The supply current at tt is above the plan's 13.5 mA and inside the 24 mW limit (power row of the datasheet's electrical characteristics).

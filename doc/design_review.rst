@@ -137,7 +137,7 @@ Release 0.1 was run again on clean clones at the four corners, at more process, 
      - M3 cost more noise than it cancelled, and release 0.1 compared it only against itself with its sensing path cut.
      - medium
      - The stage is compared against the same stage with M3 removed and its current given to M2. No size or feed pays, so M3 is 10 um, the least costly size that still draws.
-     - The M3 table of the lna_stage1 page (Noise cancellation by M3) and the README's statement of its net effect.
+     - The M3 table of the lna_stage1 page (Noise cancellation by M3) and the README's statement of its net effect, which points to that table.
    * - RV-7
      - Rollett K at tt was a symmetry artefact, and no run kicked the odd mode.
      - low

@@ -665,7 +665,7 @@ Its DAC cells kept 263 mV or more.
 Headroom of the VCAS source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bias_headroom row misses on xmsrc2 alone, at slow_cold, slow_hot and ss_bcs_hot (README results table). At slow_hot it has -41.3 mV of VDS - VDSAT, on the schematic as on the extracted blocks, and the next bias device, xmsinkg, keeps 83.6 mV (schematic run below). The budget is one weak-inversion VDSAT plus 50 mV under the 1.078 V die rail, VGS2 at M2's density, and VDSAT1 plus 50 mV for M1, and at ss, 1.08 V, 85 C it is about 50 mV short. The attempts below ran ``signoff sim ... sparams --corner tt,slow_hot,fast_cold --schematic`` and ``noise --corner tt --schematic`` on study copies of commit 65214c8 that change only what the first column says. Headroom is the least VDS - VDSAT of the signal devices, bias headroom that of the bias and DAC devices.
+The bias_headroom row misses on xmsrc2 alone, at slow_cold, slow_hot and ss_bcs_hot (the datasheet's electrical characteristics). At slow_hot it has -41.3 mV of VDS - VDSAT, on the schematic as on the extracted blocks, and the next bias device, xmsinkg, keeps 83.6 mV (schematic run below). The budget is one weak-inversion VDSAT plus 50 mV under the 1.078 V die rail, VGS2 at M2's density, and VDSAT1 plus 50 mV for M1, and at ss, 1.08 V, 85 C it is about 50 mV short. The attempts below ran ``signoff sim ... sparams --corner tt,slow_hot,fast_cold --schematic`` and ``noise --corner tt --schematic`` on study copies of commit 65214c8 that change only what the first column says. Headroom is the least VDS - VDSAT of the signal devices, bias headroom that of the bias and DAC devices.
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,7 @@ lna_coils holds every coil of the amplifier, and lna_package the pads and bond w
 
 The input transformer of each half has its primary from node A to VB1 and its secondary from VSS to the source of M1. The secondary is wound so that a rise at the gate end of the primary pulls the source end of the secondary down. The stage 1 load coils are one coupled pair, from rp to yp and from yn to rn, so that the differential current sees l (1 + k) and the common-mode current only l (1 - k). This keeps the common-mode load of node Y low, which otherwise resonates near 4 GHz in a loop through the VSS bond wire and the driver pair. The output balun has a primary between dp and dn with its centre tap on VDD, and a secondary from out to ref. No capacitor tunes it.
 
-Every winding is its coupled inductance in series with lna_skin, which holds the DC resistance of the conductor and a two-section ladder whose resistance grows with frequency. The ladder holds part of the winding's inductance, so the coupled part and every coupling factor are corrected to keep the nominal inductance and coupling at 6.5 GHz. The README's Conditions section gives the loss that the ladder is set for and the test that holds it.
+Every winding is its coupled inductance in series with lna_skin, which holds the DC resistance of the conductor and a two-section ladder whose resistance grows with frequency. The ladder holds part of the winding's inductance, so the coupled part and every coupling factor are corrected to keep the nominal inductance and coupling at 6.5 GHz. The ladder's two sections sit at 1.3 and 12 GHz, the second 1.8 times the first, and they are scaled so that every element has Q = 10 at 6.5 GHz. tests/test_lumped.py holds that Q within 1% and every coupling within 1% of 0.7.
 
 lna_package puts a bond wire on each of the eleven pins of the macro and a pad capacitor to the die-side VSS on each pin but VSS. Its ports that end in _die are the macro side, and the rest are board nets.
 

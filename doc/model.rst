@@ -168,6 +168,6 @@ Every parameter is taken at 6.5 GHz, so the model is exact there to within the a
 
 The model reads up to 1.0 dB less gain than the transistors at 3.1 GHz and 0.2 dB more at 8 GHz. Records at the band edges carry that offset.
 
-A first cut of the model left out the delays of the transconductances and the drain-source capacitances of M1, M2 and Mc, and read 0.64 dB below the transistors at 6.5 GHz at tt. The admittance matrices showed why: Y(S, A) and Y(A, S) of M1 differ by 0.87 mS in their imaginary parts, and Y(M, G) of Ms by 0.85 mS, which a reciprocal capacitance cannot give. A delay of 0.6 to 0.8 ps on each transconductance accounts for both entries of each pair, and the error fell to 0.10 dB.
+A first cut of the model without the delays read well below the transistors at 6.5 GHz; the design notes keep that failure (Model gain below the transistors).
 
 Under the planted fault of the input transformer (tests/faults/input_winding.patch, the secondary wound the wrong way), the model follows the circuit. k_in turns to +0.700, the model's Sdd11 at 6.5 GHz rises to +1.28 dB and its noise figure to 6.10 dB, while its S21 stays within 0.11 dB of the transistors' (16.49 against 16.60 dB; ``signoff sim ... model --corner tt`` on a copy of commit b4cbc11 with the patch applied). The model_sdd11 row catches the fault.

@@ -64,17 +64,23 @@ def differential(y):
     return half
 
 
+def lookup(matrix, nodes):
+    """Entry of a matrix by the names of its row and column nodes."""
+    index = {name: position for position, name in enumerate(nodes)}
+
+    def entry(row, column):
+        return matrix[index[row], index[column]]
+
+    return entry
+
+
 def stage1_parameters(y, omega=2 * math.pi * F0):
     """Named quantities of the first stage's half circuit from its node admittances.
 
     A device's transconductance lags by its delay tau, gm (1 - j w tau),
     which holds the non-quasi-static charge and the gate resistance.
     """
-    node = {name: index for index, name in enumerate(STAGE1_NODES)}
-
-    def entry(row, column):
-        return y[node[row], node[column]]
-
+    entry = lookup(y, STAGE1_NODES)
     p = {}
 
     # input network and the gate of M1
@@ -117,11 +123,7 @@ def stage1_parameters(y, omega=2 * math.pi * F0):
 
 def driver_parameters(y, omega=2 * math.pi * F0):
     """Named quantities of the driver's half circuit from its node admittances."""
-    node = {name: index for index, name in enumerate(DRIVER_NODES)}
-
-    def entry(row, column):
-        return y[node[row], node[column]]
-
+    entry = lookup(y, DRIVER_NODES)
     p = {}
 
     # C4 and the gate of Ms
@@ -154,11 +156,7 @@ def coil_parameters(y, omega=2 * math.pi * F0):
     Each winding's current is taken flowing in from the node that names it,
     so a coupling is negative where a rise at one node pulls the other down.
     """
-    z = np.linalg.inv(y)
-    port = {name: index for index, name in enumerate(COIL_PORTS)}
-
-    def entry(row, column):
-        return z[port[row], port[column]]
+    entry = lookup(np.linalg.inv(y), COIL_PORTS)
 
     def winding(name):
         return entry(name, name).imag / omega, entry(name, name).real
