@@ -22,6 +22,7 @@ NODES = ["rfin", "ap", "an", "sp", "sn", "xp", "xn", "gp", "gn", "yp", "yn", "rp
          "vb1", "vcas", "vb3", "vdd3", "vdd_die", "vss_die", "gsp", "gsn", "msp", "msn",
          "dp", "dn", "vb4", "out", "ref"]
 RUN_LIMIT = 1800
+TRIM_INCLUDE = ".include $ROOT/benches/trim.inc\n"
 FAILURE = re.compile(r"^\s*(error|fatal)|.*\b(aborted|singular matrix|timestep too small)", re.IGNORECASE)
 
 
@@ -75,8 +76,11 @@ def write_spiceinit(folder, with_model):
         handle.write("\n".join(lines) + "\n")
 
 
-def simulate(name, paths, outputs, with_model=False):
-    """Run one deck of benches/model in its own folder and check that it wrote its outputs."""
+def simulate(name, paths, outputs, with_model=False, untrimmed=False):
+    """Run one deck of benches/model in its own folder and check that it wrote its outputs.
+
+    An untrimmed run drops the trim sweep, so the deck stays at its own code 8.
+    """
     folder = os.path.join(paths["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     for stale in glob.glob(os.path.join(folder, "*.dat")) + glob.glob(os.path.join(folder, "*.raw")):
@@ -84,7 +88,12 @@ def simulate(name, paths, outputs, with_model=False):
     tokens = {"SIGNOFF_HEADER": paths["SIGNOFF_HEADER"], "SIGNOFF_NETLIST": paths["SIGNOFF_NETLIST"],
               "SIGNOFF_DIR": paths["SIGNOFF_DIR"], "ROOT": ROOT}
     with open(os.path.join(DECKS, f"{name}.sp")) as handle:
-        deck = render(handle.read(), tokens)
+        text = handle.read()
+    if untrimmed:
+        if TRIM_INCLUDE not in text:
+            raise BenchError(f"{name} has no trim sweep to drop")
+        text = text.replace(TRIM_INCLUDE, "")
+    deck = render(text, tokens)
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(deck)
     write_spiceinit(folder, with_model)
@@ -130,14 +139,21 @@ def s21_at_f0(folder, name):
             rf.at_frequency(freq, rf.db20(two_port[:, 0, 0]), extraction.F0))
 
 
-def main():
+def main(arguments):
     paths = environment()
     if not os.path.isfile(OSDI):
         raise BenchError(f"{OSDI} is missing; run make model")
+    if arguments not in ([], ["--untrimmed"]):
+        raise BenchError(f"unknown arguments {' '.join(arguments)}; the only one is --untrimmed")
+    untrimmed = arguments == ["--untrimmed"]
 
-    # biased amplifier at the picked code, then the blocks at that point
-    blocks = simulate("operating_point", paths, ["nodes.dat", "devices.dat", "picked.raw"])
-    code = picked_code(os.path.join(blocks, "picked.raw"))
+    # biased amplifier at the picked code, or at code 8 untrimmed, then the blocks at that point
+    if untrimmed:
+        blocks = simulate("operating_point", paths, ["nodes.dat", "devices.dat"], untrimmed=True)
+        code = 8
+    else:
+        blocks = simulate("operating_point", paths, ["nodes.dat", "devices.dat", "picked.raw"])
+        code = picked_code(os.path.join(blocks, "picked.raw"))
     write_operating_point(blocks, paths)
     stage1 = simulate("stage1", paths, [f"stage1_{node}.dat" for node in range(1, 15)])
     driver = simulate("driver", paths, [f"driver_{node}.dat" for node in range(1, 9)])
@@ -153,6 +169,14 @@ def main():
     write_model_parameters(values, paths)
     model = simulate("model", paths, ["model_sparams.dat", "model_noise.dat", "model_gain.dat"],
                      with_model=True)
+    model_s21, model_sdd11 = s21_at_f0(model, "model_sparams.dat")
+    noise = noise_figures(os.path.join(model, "model_noise.dat"), os.path.join(model, "model_gain.dat"))
+    report("trim_code", code)
+    report("s21_6g5_db", model_s21)
+    report("sdd11_6g5_db", model_sdd11)
+    report("nf_6g5_db", noise["nf_6g5_db"])
+    if untrimmed:
+        return
 
     # transistors at their own picked code
     amplifier = simulate("amplifier", paths, ["amplifier.dat", "picked.raw"])
@@ -160,20 +184,14 @@ def main():
     if amplifier_code != code:
         raise BenchError(f"the block run picked code {code} and the transistor run {amplifier_code}")
 
-    model_s21, model_sdd11 = s21_at_f0(model, "model_sparams.dat")
     transistor_s21, _ = s21_at_f0(amplifier, "amplifier.dat")
-    noise = noise_figures(os.path.join(model, "model_noise.dat"), os.path.join(model, "model_gain.dat"))
-    report("trim_code", code)
-    report("s21_6g5_db", model_s21)
     report("transistor_s21_6g5_db", transistor_s21)
     report("gain_error_db", abs(model_s21 - transistor_s21))
-    report("sdd11_6g5_db", model_sdd11)
-    report("nf_6g5_db", noise["nf_6g5_db"])
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, MeasurementError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
