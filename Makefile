@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := $(basename $(notdir $(wildcard layout/lna_*.tcl)))
 
-.PHONY: all typical test check layout layout-pictures merged model signoff study crossings decomposition mismatch spread spread-plot plots trim-table clean
+.PHONY: all typical test check layout layout-pictures merged model signoff study crossings decomposition mismatch spread spread-plot compression dice dice-plot plots trim-table clean
 
 all: typical
 
@@ -28,6 +28,10 @@ study:
 crossings decomposition mismatch spread:
 	$(PYTHON) benches/study/records.py $@
 
+# recorded runs of the behavioural model outside CI: compression and intercept at tt, 200 dice
+compression dice: model
+	$(PYTHON) benches/study/model_records.py $@
+
 # target table of the trim procedure, committed with its generator
 trim-table:
 	$(PYTHON) trim/table.py
@@ -39,6 +43,10 @@ plots:
 # gain spread figure, from the CSV of make spread
 spread-plot:
 	$(PYTHON) doc/spread_plot.py
+
+# histogram of the dice, from the CSV of make dice
+dice-plot:
+	$(PYTHON) doc/dice_plot.py
 
 # drawn blocks, from their Magic scripts
 layout: $(LAYOUTS:%=build/gds/%.gds)

@@ -23,9 +23,9 @@ class RecordError(Exception):
 
 
 def figures_of(folder):
-    """Figures that the deck and its post script printed in one run folder."""
+    """Figures that the deck and its post script, or a command bench, printed in one run folder."""
     figures = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = os.path.join(folder, log)
         if not os.path.isfile(path):
             continue
