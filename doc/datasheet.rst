@@ -112,7 +112,7 @@ Operating conditions
    * - Trim
      - the code that the production procedure picks at the die's supply and temperature
 
-The figures hold at the corners of the specification (tt at 1.2 V and 27 C; slow_cold, ss MOS at 1.08 V and -40 C; slow_hot, ss MOS at 1.08 V and 85 C; fast_cold, ff MOS at 1.32 V and -40 C), at a fifth corner ss_bcs_hot (ss MOS with bcs resistors and capacitors, 1.08 V, 85 C), and at the crossings of benches/study/crossings.toml, which pair the MOS corners with the passive corners at both temperature ends (ss_bcs_cold, ss_bcs_hot, ff_wcs_cold, ff_wcs_hot and ff_low_hot). The lumped coils and bond wires carry the DC resistance of their conductors and a skin-effect loss set for Q = 10 at 6.5 GHz; the lna_coils page gives their values.
+The figures hold at the corners of the specification (tt at 1.2 V and 27 C; slow_cold, ss MOS with wcs passives at 1.08 V and -40 C; slow_hot, the same at 85 C; fast_cold, ff MOS with bcs passives at 1.32 V and -40 C), at a fifth corner ss_bcs_hot (ss MOS with bcs resistors and capacitors, 1.08 V, 85 C), and at the crossings of benches/study/crossings.toml, which pair the MOS corners with the passive corners at both temperature ends (ss_bcs_cold, ss_bcs_hot, ff_wcs_cold, ff_wcs_hot and ff_low_hot). The lumped coils and bond wires carry the DC resistance of their conductors and a skin-effect loss set for Q = 10 at 6.5 GHz; the lna_coils page gives their values.
 
 Electrical characteristics
 --------------------------
@@ -286,7 +286,7 @@ The gain at 6.5 GHz before trim (code 8) and after the procedure picks each die'
 
 .. image:: gain_spread.png
 
-The trim removes the process and passive terms that the replica current sees. Under mismatch alone it cannot help, because IREP follows M1's current only within 4.6% (one sigma, the mismatch record of the design notes), more than the 4% trim step, so three of the ten samples step to code 7 and lose about 0.4 dB. Every sample stays within 1 dB of typical. The gain of 200 dice drawn from the corners and mismatch, on the behavioural model, is in the model's records (DICE_POINTER).
+The trim removes the process and passive terms that the replica current sees. Under mismatch alone it cannot help, because IREP follows M1's current only within 4.6% (one sigma, the mismatch record of the design notes), more than the 4% trim step, so three of the ten samples step to code 7 and lose about 0.4 dB. Every sample stays within 1 dB of typical. On the behavioural model, 200 dice drawn from the corners and mismatch keep a sigma of 0.33 dB after trim, against 0.74 dB before, and five of them, all at fast_cold, end more than 1 dB below typical (the model page, Gain of 200 dice).
 
 Curves
 ------
@@ -337,7 +337,7 @@ The code whose reading lies nearest the target is used, the lower code on a tie.
 Behavioural model
 -----------------
 
-model/unawideband.va models the whole macro for system simulation, with parameters taken from the extracted blocks at each corner and picked code. Its S21 at 6.5 GHz lies within the gain error of the table above of the transistors'. The model page (model.rst) gives its equations, its parameters and its records.
+model/unawideband.va models the whole macro for system simulation, with parameters taken from the extracted blocks at each corner and picked code. The model rows of the table above give how far its S21 at 6.5 GHz lies from the transistors' and its own S21, Sdd11 and noise figure there. The model page (model.rst) gives its equations, its parameters and its records.
 
 Open items
 ----------

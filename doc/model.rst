@@ -171,3 +171,98 @@ The model reads up to 1.0 dB less gain than the transistors at 3.1 GHz and 0.2 d
 A first cut of the model without the delays read well below the transistors at 6.5 GHz; the design notes keep that failure (Model gain below the transistors).
 
 Under the planted fault of the input transformer (tests/faults/input_winding.patch, the secondary wound the wrong way), the model follows the circuit. k_in turns to +0.700, the model's Sdd11 at 6.5 GHz rises to +1.28 dB and its noise figure to 6.10 dB, while its S21 stays within 0.11 dB of the transistors' (16.49 against 16.60 dB; ``signoff sim ... model --corner tt`` on a copy of commit b4cbc11 with the patch applied). The model_sdd11 row catches the fault.
+
+Records
+-------
+
+The records below run on the model, outside CI, and every figure in them comes from the model with the parameters that the model bench takes from the extracted blocks at the named corner and code. benches/study/model_records.py runs them.
+
+Compression and intercept
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make compression`` at commit 1e2211f takes the model card of one ``signoff sim ... model --corner tt`` run (code 8) and drives the model alone in transient from the 100 ohm source into 50 ohm (benches/study/model_tone.sp), with a fixed 1.95 ps step and the tones measured by a DFT over 40 ns after 10 ns. Input power is the source's available power. The third-order intercept comes from two tones 50 MHz apart about each frequency, at -45, -40 and -35 dBm a tone, and the lesser side is given. The whole curve, in 1 dB steps, is in build/records/compression.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency, GHz
+     - Gain at -40 dBm, dB
+     - Input P1dB, dBm
+     - Output P1dB, dBm
+     - OIP3 at -45, -40 and -35 dBm a tone, dBm
+     - IIP3, dBm
+   * - 3.1
+     - 12.29
+     - -21.78
+     - -10.49
+     - -0.67, -0.68, -0.73
+     - -12.99
+   * - 6.5
+     - 17.84
+     - -17.99
+     - -1.14
+     - 8.91, 8.90, 8.87
+     - -8.95
+   * - 8.0
+     - 14.36
+     - -14.88
+     - -1.52
+     - 8.47, 8.46, 8.45
+     - -5.90
+
+The transistors' input P1dB at 6.5 GHz at tt is -17.72 dBm (``signoff sim ... p1db --corner tt``, the datasheet's table), 0.27 dB above the model's. The p1db bench runs at 6.5 GHz alone, so the band edges have no transistor figure to compare with. At 3.1 GHz the model's small-signal gain is 1.0 dB below the transistors' (the band table above), so its figures there carry that offset. The model compresses only through the tanh terms of M1 and Ms.
+
+Gain of 200 dice
+~~~~~~~~~~~~~~~~
+
+``make dice`` at commit 1e2211f runs the model bench with 40 fixed-seed mismatch samples at each of the five corners, once with the trim procedure picking each die's code and once at code 8 (the bench's ``--untrimmed`` option, the model_code8 bench of benches/study/dice.toml). Sample k of a corner is the same draw in both runs: the 31 dice that pick code 8 give the same gain in both. The typical value is tt's 17.85 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dice
+     - Mean, dB, code 8 / picked
+     - Sigma, dB
+     - Least, dB
+     - Greatest, dB
+     - About typical, dB
+   * - tt
+     - 17.76 / 17.74
+     - 0.330 / 0.303
+     - 17.01 / 17.01
+     - 18.40 / 18.25
+     - -0.84 to +0.55 / -0.84 to +0.40
+   * - slow_cold
+     - 17.08 / 17.58
+     - 0.370 / 0.346
+     - 16.29 / 16.94
+     - 17.86 / 18.19
+     - -1.56 to +0.01 / -0.90 to +0.34
+   * - slow_hot
+     - 16.92 / 17.52
+     - 0.244 / 0.194
+     - 16.39 / 17.15
+     - 17.40 / 17.87
+     - -1.46 to -0.44 / -0.70 to +0.02
+   * - fast_cold
+     - 18.04 / 17.35
+     - 0.401 / 0.398
+     - 17.08 / 16.63
+     - 18.79 / 18.13
+     - -0.76 to +0.94 / -1.21 to +0.28
+   * - ss_bcs_hot
+     - 18.74 / 17.59
+     - 0.178 / 0.248
+     - 18.37 / 17.05
+     - 19.10 / 18.03
+     - +0.52 to +1.26 / -0.80 to +0.18
+   * - all 200
+     - 17.71 / 17.56
+     - 0.735 / 0.329
+     - 16.29 / 16.63
+     - 19.10 / 18.25
+     - -1.56 to +1.26 / -1.21 to +0.40
+
+.. image:: model_dice.png
+
+The trim brings the corner means within 0.5 dB of one another and halves the sigma of the whole population, but it leaves the mismatch part, because the replica that it reads does not see the mismatch of M1 and the driver. 34 dice lie more than 1 dB from typical before trim and 5 after, all five at fast_cold (the least at -1.21 dB). The specification's gain-spread goals hold at the corners, which carry no mismatch, so these five dice are a yield figure and not a missed row. The picked codes lie from 3 to 11, and the greatest gain error of the model against the transistors over the 200 trimmed dice is 0.32 dB (slow_hot, sample 38). doc/dice_plot.py (``make dice-plot``) draws the figure from build/records/dice.csv.

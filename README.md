@@ -50,6 +50,7 @@ You need the tools of this machine and the Python packages of requirements.txt, 
 | `make trim-table` | regenerates trim/targets.csv from typical-process runs |
 | `make crossings`, `make decomposition`, `make mismatch` | the records of doc/design_notes.rst, outside CI |
 | `make spread`, `make spread-plot` | the gain spread record of the datasheet and its plot, outside CI |
+| `make compression`, `make dice`, `make dice-plot` | the records of the behavioural model in doc/model.rst, and the dice plot, outside CI |
 | `make study` | the design studies of the block pages in doc/ |
 | `make plots` | redraws the PNG plots in doc/ |
 | `make clean` | removes build/ |
