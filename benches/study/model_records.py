@@ -18,7 +18,7 @@ sys.path.insert(0, ROOT)
 from measure.p1db import compression_point, dbm  # noqa: E402
 from measure.results import MeasurementError, read_table  # noqa: E402
 from model.bench import FAILURE, BenchError, render, write_spiceinit  # noqa: E402
-from records import MAIN, RecordError, corners_of, figure, only, simulate, table  # noqa: E402
+from records import MAIN, RecordError, corners_of, figure, only, run_records, simulate, table  # noqa: E402
 
 DICE = "benches/study/dice.toml"
 LIMITS = "signoff/unawideband.limits.toml"
@@ -365,20 +365,7 @@ def dice():
 
 
 def main():
-    records = {"compression": compression, "dice": dice}
-    chosen = sys.argv[1:] or list(records)
-    unknown = [name for name in chosen if name not in records]
-    if unknown:
-        print(f"unknown record {', '.join(unknown)}; choose from {', '.join(records)}")
-        sys.exit(2)
-    try:
-        for name in chosen:
-            records[name]()
-            print(flush=True)
-    except (RecordError, BenchError, MeasurementError, subprocess.TimeoutExpired) as error:
-        print(f"record failed: {error}", flush=True)
-        sys.exit(1)
-
+    run_records({"compression": compression, "dice": dice}, (BenchError, MeasurementError))
 
 if __name__ == "__main__":
     main()

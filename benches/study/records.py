@@ -218,9 +218,8 @@ def spread():
     print("wrote build/records/spread.csv", flush=True)
 
 
-def main():
-    records = {"decomposition": decomposition, "crossings": crossings, "mismatch": mismatch,
-               "spread": spread}
+def run_records(records, failures=()):
+    """Run the records named on the command line, or all of them, and exit non-zero on a failure."""
     chosen = sys.argv[1:] or list(records)
     unknown = [name for name in chosen if name not in records]
     if unknown:
@@ -230,9 +229,14 @@ def main():
         for name in chosen:
             records[name]()
             print(flush=True)
-    except (RecordError, subprocess.TimeoutExpired) as error:
+    except (RecordError, subprocess.TimeoutExpired, *failures) as error:
         print(f"record failed: {error}", flush=True)
         sys.exit(1)
+
+
+def main():
+    run_records({"decomposition": decomposition, "crossings": crossings, "mismatch": mismatch,
+                 "spread": spread})
 
 
 if __name__ == "__main__":
