@@ -117,7 +117,7 @@ The figures hold at the corners of the specification (tt at 1.2 V and 27 C; slow
 Electrical characteristics
 --------------------------
 
-Least, typical and greatest over the corners and the crossings, on the extracted blocks after trim. The corner figures are from ``signoff run signoff/unawideband.toml`` at commit 02576d6 and the crossing figures from ``make crossings`` at commit 4e4fa3f, whose circuits and benches are those of 02576d6, both with each bench at the code that the procedure picked in its own session. The table is written by ``python3 doc/results.py`` from the run's values.csv and the record's crossings.csv. Typical is tt (its worst value where a row has several runs there), and rows that the specification holds at typical alone have one value. A limit marked project is the project's own row, and one marked stretch gates nothing.
+Least, typical and greatest over the corners and the crossings, on the extracted blocks after trim. The corner figures are from ``signoff run signoff/unawideband.toml`` at commit 02576d6, which the CI run on a fresh clone of commit ecf36a1 repeated to the last digit, and the crossing figures from ``make crossings`` at commit 4e4fa3f, whose circuits and benches are those of 02576d6, both with each bench at the code that the procedure picked in its own session. The table is written by ``python3 doc/results.py`` from the run's values.csv and the record's crossings.csv. Typical is tt (its worst value where a row has several runs there), and rows that the specification holds at typical alone have one value. A limit marked project is the project's own row, and one marked stretch gates nothing.
 
 .. list-table::
    :header-rows: 1

@@ -6,6 +6,8 @@ lna_driver is the output stage, a cascoded differential common-source pair. Node
 Pins
 ----
 
+The DC levels are those of the operating point that the model bench writes at tt with code 8 (``signoff sim signoff/unawideband.toml model --corner tt`` at commit a1cf34e, all three drawn blocks extracted).
+
 .. list-table::
    :header-rows: 1
    :widths: 16 10 50 24
@@ -17,23 +19,23 @@ Pins
    * - yp, yn
      - input
      - node Y from lna_stage1, coupled to the Ms gates
-     -
+     - 0.975 V, set by lna_stage1
    * - dp, dn
      - output
      - cascode drains, to the balun primary in lna_coils
-     - VDD, through the balun primary
+     - 1.186 V, VDD through the balun primary
    * - vb4
      - input
      - Ms gate bias from lna_bias, decoupled here
-     -
+     - 0.685 V
    * - vcas
      - input
      - cascode gate bias from lna_bias, decoupled here
-     -
+     - 0.915 V
    * - vdd
      - supply
      - reaches no device
-     - 1.2 V
+     - 1.198 V on the die
    * - vss
      - ground
      - Ms sources and the decoupling

@@ -6,6 +6,8 @@ lna_stage1 is the first stage, a cascode in each half of the differential input.
 Pins
 ----
 
+The DC levels are those of the operating point that the model bench writes at tt with code 8 (``signoff sim signoff/unawideband.toml model --corner tt`` at commit a1cf34e, all three drawn blocks extracted).
+
 .. list-table::
    :header-rows: 1
    :widths: 16 10 50 24
@@ -17,43 +19,43 @@ Pins
    * - rfin_p, rfin_n
      - input
      - RF input from the pads
-     -
+     - 0 V, from the board through the bond wires
    * - ap, an
      - inout
      - node A, to the M1 gate, CB and the gate end of the transformer primary
-     - VB1, through the primary
+     - 0.612 V, VB1 through the primary
    * - sp, sn
      - inout
      - M1 sources, to the transformer secondaries
-     - VSS, through the secondary
+     - 2.6 mV, VSS through the secondary
    * - rp, rn
      - inout
      - RL, to the supply end of the load coils
-     -
+     - 0.984 V
    * - yp, yn
      - output
      - node Y, the M2 drains, to the load coils and lna_driver
-     -
+     - 0.975 V
    * - vb1
      - input
      - M1 bias from lna_bias, decoupled here
-     -
+     - 0.612 V
    * - vcas
      - input
      - M2 gate bias from lna_bias, decoupled here
-     -
+     - 0.915 V
    * - vb3
      - input
      - M3 gate bias from lna_bias, decoupled to VDD3
-     -
+     - 0.683 V
    * - vdd3
      - output
      - filtered supply of the M3 sources, also the source of the M3 replica in lna_bias
-     -
+     - 1.194 V
    * - vdd
      - supply
      - die supply
-     - 1.2 V
+     - 1.198 V on the die
    * - vss
      - ground
      - core ground
