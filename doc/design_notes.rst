@@ -273,6 +273,9 @@ False operating point of the drawn bias at slow_hot
 Model gain below the transistors
    The first cut of the Verilog-A model held reciprocal capacitances and real transconductances, and read 0.64 dB below the transistors' S21 at 6.5 GHz at tt (``signoff sim ... model --corner tt`` before commit b4cbc11). The node admittances of the extracted blocks showed why: Y(S, A) and Y(A, S) of M1 differ by 0.87 mS in their imaginary parts, and Y(M, G) of Ms by 0.85 mS, which no reciprocal capacitance gives. A delay of 0.6 to 0.8 ps on each transconductance, with the drain-source capacitances of M1, M2 and the driver's cascode, accounts for both entries of every pair, and the error fell to 0.10 dB (the model page, doc/model.rst).
 
+Skin loss in the model
+   The model holds every winding's loss at its 6.5 GHz value, so it reads 1.0 dB low at 3.1 GHz (the band table of the model page). With the lumped coils' resistance and inductance at 3.1 GHz put into its card by hand, its S21 at 3.1 GHz came within 0.09 dB of the transistors'. A skin-effect section for every winding and bond wire, its DC resistance and one section of a resistor across an inductor fitted to the coils' impedance at 3.1, 6.5 and 9.9 GHz, was therefore tried on the working tree after commit 4d3dc83. The compiled model did not hold still. With every section made negligible (1 Mohm across 1e-18 H) its S21 at 6.5 GHz fell from 17.90 to 17.70 dB against the model without sections, and that shift came and went with the number of windings that carried a section. Written with one node that holds the section's current in place of the inductance's node pair, the model moved further. The cause was not found, so the sections were withdrawn, and the model's records carry the band-edge offset that the model page gives.
+
 Simulator traps
 ---------------
 

@@ -166,7 +166,7 @@ Every parameter is taken at 6.5 GHz, so the model is exact there to within the a
      - -13.49
      - -13.95
 
-The model reads up to 1.0 dB less gain than the transistors at 3.1 GHz and 0.2 dB more at 8 GHz. Records at the band edges carry that offset.
+The model reads up to 1.0 dB less gain than the transistors at 3.1 GHz and 0.2 dB more at 8 GHz. Records at the band edges carry that offset. A skin-effect section for each winding would remove most of it, but the compiled model with those sections gave figures that moved with its node structure, and they were withdrawn (the design notes, Skin loss in the model).
 
 A first cut of the model without the delays read well below the transistors at 6.5 GHz; the design notes keep that failure (Model gain below the transistors).
 
