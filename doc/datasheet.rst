@@ -261,7 +261,7 @@ Least, typical and greatest over the corners and the crossings, on the extracted
      - project, at most 5
      - 5 corners
 
-Every binding row holds, except the bias headroom row, which misses on the VCAS source xmsrc2 at slow_cold, slow_hot and ss_bcs_hot and stands in signoff/pending with the three attempts recorded on the lna_bias page (Headroom of the VCAS source). M1 and the signal devices keep their headroom at every corner. The rows on headroom, ripple, restart, trim and the model's own figures are the project's, and the model gain error row is the specification's.
+Every row of the specification holds at every corner. The project's bias headroom row misses on the VCAS source xmsrc2 at slow_cold, slow_hot and ss_bcs_hot and stands in signoff/pending with the three attempts recorded on the lna_bias page (Headroom of the VCAS source). M1 and the signal devices keep their headroom at every corner. The rows on headroom, ripple, restart, trim and the model's own figures are the project's, and the model gain error row is the specification's.
 
 Gain spread and trim
 --------------------
