@@ -17,13 +17,12 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, ROOT)
 from measure import rf  # noqa: E402
 from measure.results import read_table  # noqa: E402
-from measure.sparams import S_NAMES  # noqa: E402
+from measure.sparams import differential_network  # noqa: E402
 
 CONFIG = "signoff/unawideband.toml"
 LIMITS = "signoff/unawideband.limits.toml"
@@ -70,8 +69,7 @@ def main():
     noise_figure, noise_axis = plt.subplots(figsize=(6, 3.2))
     for corner in corners:
         folder = simulate("sparams", corner, keep)
-        freq, vectors = read_table(os.path.join(folder, "sparams.dat"), S_NAMES)
-        two_port = rf.differential_two_port(rf.mixed_mode(rf.three_port(freq, vectors)))
+        freq, two_port = differential_network(os.path.join(folder, "sparams.dat"))
         gain_axis.plot(freq / 1e9, rf.db20(two_port[:, 1, 0]), label=corner)
         match_axis.plot(freq / 1e9, rf.db20(two_port[:, 0, 0]), label=corner)
 

@@ -2,7 +2,6 @@
 
 import os
 
-import numpy as np
 
 from measure import rf
 from measure.results import MeasurementError, main_guard, read_table, report
@@ -12,11 +11,18 @@ S_NAMES = [f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3)]
 STABILITY_BAND = (1.0e9, 20.0e9)
 
 
+def differential_network(path):
+    """Frequencies and the differential-to-single-ended two-port of a three-port run.
+
+    The run's ports are RFIN_P, RFIN_N and RFOUT.
+    """
+    freq, vectors = read_table(path, S_NAMES)
+    return freq, rf.differential_two_port(rf.mixed_mode(rf.three_port(freq, vectors)))
+
+
 def sparameter_figures(path):
     """Figures of a three-port run: ports RFIN_P, RFIN_N and RFOUT."""
-    freq, vectors = read_table(path, S_NAMES)
-    mixed = rf.mixed_mode(rf.three_port(freq, vectors))
-    two_port = rf.differential_two_port(mixed)
+    freq, two_port = differential_network(path)
     s21_db = rf.db20(two_port[:, 1, 0])
     sdd11_db = rf.db20(two_port[:, 0, 0])
     k, b1f = rf.rollett(two_port)
