@@ -9,7 +9,7 @@ import sys
 from measure import rf
 from measure.noise import noise_figures
 from measure.results import MeasurementError, read_table, report
-from measure.sparams import S_NAMES
+from measure.sparams import differential_network
 from measure.sweep import picked_code
 from model import parameters as extraction
 
@@ -76,6 +76,23 @@ def write_spiceinit(folder, with_model):
         handle.write("\n".join(lines) + "\n")
 
 
+def run_deck(folder, deck, limit=RUN_LIMIT):
+    """Run one deck in batch in its folder, keep its log beside it, and refuse a failed run."""
+    name = os.path.splitext(deck)[0]
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
+                                text=True, timeout=limit)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{os.path.join(folder, deck)} ran past {limit} s") from None
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    errors = [line for line in log.splitlines() if FAILURE.match(line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{os.path.join(folder, deck)} failed (exit {result.returncode}): "
+                         + "; ".join(errors[:5]))
+
+
 def simulate(name, paths, outputs, with_model=False, untrimmed=False):
     """Run one deck of benches/model in its own folder and check that it wrote its outputs.
 
@@ -99,17 +116,7 @@ def simulate(name, paths, outputs, with_model=False, untrimmed=False):
     write_spiceinit(folder, with_model)
 
     print(f"running {name}", flush=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=RUN_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} ran past {RUN_LIMIT} s") from None
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    errors = [line for line in log.splitlines() if FAILURE.match(line)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{name} failed (exit {result.returncode}): " + "; ".join(errors[:5]))
+    run_deck(folder, f"{name}.sp")
     missing = [output for output in outputs if not os.path.isfile(os.path.join(folder, output))]
     if missing:
         raise BenchError(f"{name} wrote no {', '.join(missing)}")
@@ -133,8 +140,7 @@ def write_model_parameters(values, paths):
 
 def band(folder, name):
     """Frequencies, S21 and Sdd11 in dB of a three-port run, differential to single-ended."""
-    freq, vectors = read_table(os.path.join(folder, name), S_NAMES)
-    two_port = rf.differential_two_port(rf.mixed_mode(rf.three_port(freq, vectors)))
+    freq, two_port = differential_network(os.path.join(folder, name))
     return freq, rf.db20(two_port[:, 1, 0]), rf.db20(two_port[:, 0, 0])
 
 
@@ -165,10 +171,8 @@ def main(arguments):
         blocks = simulate("operating_point", paths, ["nodes.dat", "devices.dat", "picked.raw"])
         code = picked_code(os.path.join(blocks, "picked.raw"))
     write_operating_point(blocks, paths)
-    stage1 = simulate("stage1", paths, [f"stage1_{node}.dat" for node in range(1, 15)])
-    driver = simulate("driver", paths, [f"driver_{node}.dat" for node in range(1, 9)])
-    coils = simulate("coils", paths, [f"coils_{node}.dat" for node in range(1, 16)])
-    for folder in (stage1, driver, coils):
+    for fixture, count in extraction.FIXTURE_NODES.items():
+        folder = simulate(fixture, paths, [f"{fixture}_{node}.dat" for node in range(1, count + 1)])
         for path in glob.glob(os.path.join(folder, "*.dat")):
             os.replace(path, os.path.join(blocks, os.path.basename(path)))
 

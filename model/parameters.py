@@ -8,7 +8,6 @@ import numpy as np
 from measure.results import MeasurementError, read_table
 
 F0 = 6.5e9
-BOLTZMANN = 1.380649e-23
 
 # port pairs (p, n) of each fixture, in the order of its half circuit
 STAGE1_NODES = ["rfin", "a", "s", "x", "g3", "y", "r"]
@@ -16,6 +15,13 @@ DRIVER_NODES = ["y", "g", "m", "d"]
 COIL_PORTS = ["ap", "an", "sp", "sn", "yp", "yn", "dp", "dn", "out"]
 PACKAGE_PORTS = ["rfin", "rfin_die", "rfout", "rfout_die", "rfgnd", "rfgnd_die"]
 DEVICES = ["m1", "m2", "m3", "ms", "mc"]
+
+# devices whose bias current limits the model's swing
+COMPRESSING = ["m1", "ms"]
+
+# nodes that each fixture drives, one run a node
+FIXTURE_NODES = {"stage1": 2 * len(STAGE1_NODES), "driver": 2 * len(DRIVER_NODES),
+                 "coils": len(COIL_PORTS) + len(PACKAGE_PORTS)}
 
 
 def admittances(folder, name, count):
@@ -187,14 +193,14 @@ def coil_parameters(y, omega=2 * math.pi * F0):
 
 def package_parameters(y, omega=2 * math.pi * F0):
     """Bond wire and pad of the input, output and output-ground pins."""
-    port = {name: index for index, name in enumerate(PACKAGE_PORTS)}
+    entry = lookup(y, PACKAGE_PORTS)
     p = {}
     for pin in ("rfin", "rfout", "rfgnd"):
-        board, die = port[pin], port[f"{pin}_die"]
-        wire = -1.0 / y[board, die]
+        die = f"{pin}_die"
+        wire = -1.0 / entry(pin, die)
         p[f"l_bond_{pin}"] = wire.imag / omega
         p[f"r_bond_{pin}"] = wire.real
-        p[f"c_pad_{pin}"] = (y[die, die] + y[board, die]).imag / omega
+        p[f"c_pad_{pin}"] = (entry(die, die) + entry(pin, die)).imag / omega
     return p
 
 
@@ -209,11 +215,10 @@ def device_parameters(path):
         noise = float(vectors[f"sid_{device}"][0])
         if current <= 0 or gm <= 0 or noise <= 0:
             raise MeasurementError(f"{path}: {device} has no current, gm or channel noise")
-        p[f"id_{device}"] = current
+        if device in COMPRESSING:
+            p[f"id_{device}"] = current
         p[f"in_{device}"] = math.sqrt(noise)
     p["vn_m1"] = p.pop("in_m1") / float(vectors["gm_m1"][0])
-    for device in ("m2", "m3", "mc"):
-        del p[f"id_{device}"]
     return p
 
 
@@ -241,11 +246,11 @@ def checked(parameters):
 def all_parameters(folder):
     """Every model parameter from the result files of the block runs in a folder."""
     parameters = {}
-    freq, y = admittances(folder, "stage1", 2 * len(STAGE1_NODES))
+    freq, y = admittances(folder, "stage1", FIXTURE_NODES["stage1"])
     parameters.update(stage1_parameters(differential(at_f0(freq, y))))
-    freq, y = admittances(folder, "driver", 2 * len(DRIVER_NODES))
+    freq, y = admittances(folder, "driver", FIXTURE_NODES["driver"])
     parameters.update(driver_parameters(differential(at_f0(freq, y))))
-    freq, y = admittances(folder, "coils", len(COIL_PORTS) + len(PACKAGE_PORTS))
+    freq, y = admittances(folder, "coils", FIXTURE_NODES["coils"])
     y = at_f0(freq, y)
     coils = len(COIL_PORTS)
     parameters.update(coil_parameters(y[:coils, :coils]))
