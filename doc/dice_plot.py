@@ -3,7 +3,6 @@
 import csv
 import os
 import sys
-import tomllib
 
 import matplotlib
 
@@ -13,17 +12,11 @@ import numpy as np  # noqa: E402
 from matplotlib.ticker import MaxNLocator  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "benches", "study"))
+from records import gain_band  # noqa: E402
 RECORD = os.path.join("build", "records", "dice.csv")
-LIMITS = "signoff/unawideband.limits.toml"
 FIGURE = os.path.join("doc", "model_dice.png")
 BIN_DB = 0.1
-
-
-def band():
-    """Allowed fall and rise of the gain at 6.5 GHz about its typical value."""
-    with open(os.path.join(ROOT, LIMITS), "rb") as handle:
-        goals = {goal["figure"]: goal["max"] for goal in tomllib.load(handle).get("goal", [])}
-    return goals["gain_6g5_fall_db"], goals["gain_6g5_rise_db"]
 
 
 def read_record():
@@ -42,7 +35,7 @@ def read_record():
 def main():
     print(f"reading {RECORD}", flush=True)
     typical_row, dice = read_record()
-    fall, rise = band()
+    fall, rise = gain_band()
     typical = float(typical_row["gain_trimmed_db"])
     before = np.array([float(row["gain_code8_db"]) for row in dice])
     after = np.array([float(row["gain_trimmed_db"]) for row in dice])

@@ -3,7 +3,6 @@
 import csv
 import os
 import sys
-import tomllib
 
 import matplotlib
 
@@ -11,16 +10,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "benches", "study"))
+from records import gain_band  # noqa: E402
 RECORD = os.path.join("build", "records", "spread.csv")
-LIMITS = "signoff/unawideband.limits.toml"
 FIGURE = os.path.join("doc", "gain_spread.png")
-
-
-def band():
-    """Allowed fall and rise of the gain at 6.5 GHz about its typical value."""
-    with open(os.path.join(ROOT, LIMITS), "rb") as handle:
-        goals = {goal["figure"]: goal["max"] for goal in tomllib.load(handle).get("goal", [])}
-    return goals["gain_6g5_fall_db"], goals["gain_6g5_rise_db"]
 
 
 def read_record():
@@ -48,7 +41,7 @@ def draw_pairs(axis, rows, labels, rotation):
 def main():
     print(f"reading {RECORD}", flush=True)
     rows = read_record()
-    fall, rise = band()
+    fall, rise = gain_band()
     typical = next(float(row["gain_trimmed_db"]) for row in rows if row["group"] == "corner" and row["run"] == "tt")
 
     # keep one entry of a crossing that is also a sign-off corner

@@ -1,14 +1,11 @@
 """Recorded runs of the behavioural model outside CI: compression, intercept and dice."""
 
 import concurrent.futures
-import csv
 import os
 import shutil
 import statistics
-import subprocess
 import sys
 import threading
-import tomllib
 
 import numpy as np
 
@@ -17,11 +14,11 @@ sys.path.insert(0, ROOT)
 
 from measure.p1db import compression_point, dbm  # noqa: E402
 from measure.results import MeasurementError, read_table  # noqa: E402
-from model.bench import FAILURE, BenchError, render, write_spiceinit  # noqa: E402
-from records import MAIN, RecordError, corners_of, figure, only, run_records, simulate, table  # noqa: E402
+from model.bench import BenchError, render, run_deck, write_spiceinit  # noqa: E402
+from records import (MAIN, RecordError, check_corners, corners_of, figure, gain_band, only,  # noqa: E402
+                     run_records, simulate, table, write_csv)
 
 DICE = "benches/study/dice.toml"
-LIMITS = "signoff/unawideband.limits.toml"
 DICE_CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "ss_bcs_hot"]
 SAMPLES = 40
 CORES = "3"
@@ -115,18 +112,7 @@ def run_tones(folder, card, tones):
     with open(os.path.join(folder, "model_tone.sp"), "w") as handle:
         handle.write(deck)
     write_spiceinit(folder, with_model=True)
-
-    try:
-        result = subprocess.run(["ngspice", "-b", "model_tone.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=TONE_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise RecordError(f"{folder}: ngspice ran past {TONE_LIMIT} s") from None
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "model_tone.log"), "w") as handle:
-        handle.write(log)
-    errors = [line for line in log.splitlines() if FAILURE.match(line)]
-    if result.returncode != 0 or errors:
-        raise RecordError(f"{folder}: ngspice failed (exit {result.returncode}): " + "; ".join(errors[:5]))
+    run_deck(folder, "model_tone.sp", TONE_LIMIT)
     time, vectors = read_table(result_path, ["v(drive)", "v(rfout)"])
     return time, vectors["v(drive)"], vectors["v(rfout)"]
 
@@ -185,15 +171,6 @@ def in_parallel(function, card):
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(FREQUENCIES)) as pool:
         futures = [pool.submit(function, card, frequency) for frequency in FREQUENCIES]
         return [future.result() for future in futures]
-
-
-def write_csv(name, header, rows):
-    os.makedirs(RECORDS, exist_ok=True)
-    with open(os.path.join(RECORDS, f"{name}.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(header)
-        writer.writerows(rows)
-    print(f"wrote build/records/{name}.csv", flush=True)
 
 
 def compression():
@@ -277,13 +254,6 @@ def dice_of(runs, corner):
     return samples
 
 
-def band():
-    """Allowed fall and rise of the gain at 6.5 GHz about its typical value."""
-    with open(os.path.join(ROOT, LIMITS), "rb") as handle:
-        goals = {goal["figure"]: goal["max"] for goal in tomllib.load(handle).get("goal", [])}
-    return goals["gain_6g5_fall_db"], goals["gain_6g5_rise_db"]
-
-
 def statistics_row(label, values, typical):
     return [label, f"{statistics.mean(values):.2f}", f"{statistics.stdev(values):.3f}", f"{min(values):.2f}",
             f"{max(values):.2f}", f"{min(values) - typical:+.2f} to {max(values) - typical:+.2f}"]
@@ -294,12 +264,9 @@ def dice():
 
     # check the study corners against the sign-off configuration
     signoff_corners = corners_of(MAIN)
-    study_corners = corners_of(DICE)
     if list(signoff_corners) != DICE_CORNERS:
         raise RecordError(f"the sign-off corners are {', '.join(signoff_corners)}, not {', '.join(DICE_CORNERS)}")
-    for name, corner in signoff_corners.items():
-        if study_corners.get(name) != corner:
-            raise RecordError(f"corner {name} of {DICE} differs from the sign-off configuration")
+    check_corners(DICE, [MAIN])
 
     # typical die at tt, then both benches on the samples, one corner at a time
     typical_before = figure(only(simulate(DICE, "model_code8", "tt")), "s21_6g5_db", "model_code8 at tt")
@@ -346,7 +313,7 @@ def dice():
     print(table(["Dice", "Mean, dB", "Sigma, dB", "Least, dB", "Greatest, dB", "About tt typical, dB"], rows))
     print()
     codes = sorted({int(values[1]) for values in dies.values()})
-    fall, rise = band()
+    fall, rise = gain_band()
     outside = [sum(not typical - fall <= values[index] <= typical + rise for values in dies.values())
                for index, typical in ((0, typical_before), (2, typical_after))]
     error_key, error_values = max(dies.items(), key=lambda item: item[1][3])
@@ -366,6 +333,7 @@ def dice():
 
 def main():
     run_records({"compression": compression, "dice": dice}, (BenchError, MeasurementError))
+
 
 if __name__ == "__main__":
     main()

@@ -14,6 +14,7 @@ MAIN = "signoff/unawideband.toml"
 TERMS = "benches/study/terms.toml"
 CROSSINGS = "benches/study/crossings.toml"
 SPREAD = "benches/study/spread.toml"
+LIMITS = "signoff/unawideband.limits.toml"
 CROSSING_CORNERS = ["ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot", "ff_low_hot"]
 FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
 
@@ -105,14 +106,9 @@ def crossings():
                  "NF greatest, dB", "Headroom, mV", "B1f least", "Settle, us"], rows))
 
     # keep the figures for the datasheet's table
-    folder = os.path.join(ROOT, "build", "records")
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "crossings.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["crossing", "trim_code", "s21_min_db", "s21_6g5_db", "sdd11_max_db",
-                         "nf_max_db", "headroom_mv", "b1f_min", "settle_us"])
-        writer.writerows([row[:8] + [row[8].replace(", ", " ")] for row in rows])
-    print("wrote build/records/crossings.csv", flush=True)
+    write_csv("crossings", ["crossing", "trim_code", "s21_min_db", "s21_6g5_db", "sdd11_max_db",
+                            "nf_max_db", "headroom_mv", "b1f_min", "settle_us"],
+              [row[:8] + [row[8].replace(", ", " ")] for row in rows])
 
 
 def mismatch():
@@ -130,6 +126,33 @@ def mismatch():
     rows.append(["M1 current over IREP", f"{min(ratio):.2f}", f"{max(ratio):.2f}",
                  f"{100 * statistics.stdev(ratio) / statistics.mean(ratio):.2f} %"])
     print(table(["Figure", "Least", "Greatest", "Sigma"], rows))
+
+
+def write_csv(name, header, rows):
+    """Write a record's figures to build/records/NAME.csv."""
+    folder = os.path.join(ROOT, "build", "records")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, f"{name}.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+    print(f"wrote build/records/{name}.csv", flush=True)
+
+
+def check_corners(study, sources):
+    """Refuse a study configuration whose copies of the sources' corners differ from them."""
+    study_corners = corners_of(study)
+    for source in sources:
+        for name, corner in corners_of(source).items():
+            if study_corners.get(name) != corner:
+                raise RecordError(f"corner {name} of {study} differs from that of {source}")
+
+
+def gain_band():
+    """Allowed fall and rise of the gain at 6.5 GHz about its typical value, from the goals."""
+    with open(os.path.join(ROOT, LIMITS), "rb") as handle:
+        goals = {goal["figure"]: goal["max"] for goal in tomllib.load(handle).get("goal", [])}
+    return goals["gain_6g5_fall_db"], goals["gain_6g5_rise_db"]
 
 
 def corners_of(config):
@@ -160,12 +183,9 @@ def spread():
     print("gain at 6.5 GHz at code 8 and at the picked code, at the corners, crossings and samples", flush=True)
 
     # check the study corners against their sources
+    check_corners(SPREAD, [MAIN, CROSSINGS])
     signoff_corners = corners_of(MAIN)
     crossing_corners = corners_of(CROSSINGS)
-    study_corners = corners_of(SPREAD)
-    for name, corner in {**signoff_corners, **crossing_corners}.items():
-        if study_corners.get(name) != corner:
-            raise RecordError(f"corner {name} of {SPREAD} differs from the sign-off or crossings configuration")
 
     # run both benches at every corner and crossing
     gains = {}
@@ -209,13 +229,7 @@ def spread():
         print(f"{group}s: spread before trim {spread_of([value[0] for value in values], typical_before)}, "
               f"after trim {spread_of([value[2] for value in values], typical_after)}")
 
-    folder = os.path.join(ROOT, "build", "records")
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "spread.csv"), "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["group", "run", "gain_code8_db", "trim_code", "gain_trimmed_db"])
-        writer.writerows(records)
-    print("wrote build/records/spread.csv", flush=True)
+    write_csv("spread", ["group", "run", "gain_code8_db", "trim_code", "gain_trimmed_db"], records)
 
 
 def run_records(records, failures=()):
