@@ -288,6 +288,9 @@ Simulator traps
 - A deck's ``.param`` cannot be read in control-language expressions. bias_restart.sp takes the release time from the clamp gate with ``meas`` instead.
 - A ``.param`` in an included corner file is overridden by a later ``.param`` of the same name in the deck. Put the include after the deck's own defaults, as bias_point.sp does.
 - An operating point of an extracted netlist with hundreds of parallel fingers can fail where the same circuit with one instance a device converges. lna_bias failed 13 of 16 trim codes at slow_cold, and neither rshunt, pivtol, gminsteps nor reltol helped. A .nodeset on the bias nodes did, and so did merging the fingers.
+- A voltage source with ``portnum`` keeps its ``z0`` in series at DC as well. The first model fixtures biased each node through such a port, so the 50 ohm dropped the source of M1 to 64 mV instead of 2.6 mV and node Y by 90 mV. The fixtures now hold every node with an ideal source and drive one node at a time with ``.ac`` (benches/model/).
+- An ``sp`` run with fourteen ports on the stage-1 fixture ran for more than 12 CPU minutes without finishing, where fourteen ``.ac`` runs take seconds.
+- The first model bench refused any log line with the word error, and the transistor deck's title held "gain error". It now refuses lines that begin with error or fatal, or that report an aborted run, a singular matrix or a time step too small.
 
 Departures from the plan
 ------------------------

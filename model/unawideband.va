@@ -129,7 +129,8 @@ module unawideband(rfin_p, rfin_n, rfout, rfgnd, vdd, vss);
       I(a[side], vss) <+ c_a * ddt(V(a[side], vss)) + g_a * V(a[side], vss)
                          + white_noise(thermal * max(g_a, 0), "gate");
 
-      // input transformer, primary from A to VB1 and secondary from S to VSS
+      // input transformer, primary from A to VB1 (an AC ground, so VSS here) and
+      // secondary from S to VSS
       V(a[side], pri[side]) <+ r_pri * I(a[side], pri[side]) + white_noise(thermal * r_pri, "coil");
       V(pri[side], vss) <+ l_pri * ddt(I(pri[side], vss)) + m_in * ddt(I(sec[side], vss));
       V(s[side], sec[side]) <+ r_sec * I(s[side], sec[side]) + white_noise(thermal * r_sec, "coil");
