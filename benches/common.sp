@@ -33,16 +33,16 @@ rsource emf_p p 100
 .endif
 .ends bench_source
 
-* trim code on the TRIM pins, driven through 1 kohm
-.subckt bench_trim trim3 trim2 trim1 trim0 code=8 level=1.2
+* trim code on the TRIM pins, through 1 kohm unless a bench gives another drive
+.subckt bench_trim trim3 trim2 trim1 trim0 code=8 level=1.2 drive=1k
 vbit3 bit3 0 {level*floor(code/8)}
 vbit2 bit2 0 {level*(floor(code/4) - 2*floor(code/8))}
 vbit1 bit1 0 {level*(floor(code/2) - 2*floor(code/4))}
 vbit0 bit0 0 {level*(code - 2*floor(code/2))}
-rdrive3 bit3 trim3 1k
-rdrive2 bit2 trim2 1k
-rdrive1 bit1 trim1 1k
-rdrive0 bit0 trim0 1k
+rdrive3 bit3 trim3 {drive}
+rdrive2 bit2 trim2 {drive}
+rdrive1 bit1 trim1 {drive}
+rdrive0 bit0 trim0 {drive}
 .ends bench_trim
 
 * copy of a device at the terminal voltages of the one it reads

@@ -195,7 +195,7 @@ def test_garbled_file_fails(tmp_path, body):
         read_table(str(tmp_path / "noise.dat"), ["onoise_spectrum"])
 
 
-@pytest.mark.parametrize("module", ["sparams", "noise", "psrr", "startup", "p1db", "cmstab", "trim", "restart"])
+@pytest.mark.parametrize("module", ["sparams", "noise", "psrr", "startup", "p1db", "cmstab", "kick", "trim", "restart"])
 def test_post_script_fails_clearly_on_an_empty_run(tmp_path, module):
     result = subprocess.run([sys.executable, "-m", f"measure.{module}", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
@@ -244,6 +244,47 @@ def write_window(path, swing):
 def test_odd_kick_response_reads_the_peak(tmp_path, swing):
     from measure.cmstab import odd_kick_response
     assert odd_kick_response(write_window(tmp_path / "window.dat", swing)) == pytest.approx(swing, rel=1e-3)
+
+
+# kick
+
+def write_kick_run(folder, early_amplitude, late_amplitude, end=30e-9):
+    """Drains whose common mode rings at 11 GHz with one amplitude before 10 ns and another after,
+    under a larger differential ring of the same size throughout."""
+    time = np.arange(0, end + 1e-13, 2e-12)
+    amplitude = np.where(time < 10e-9, early_amplitude, late_amplitude)
+    common = np.where(time >= 1e-9, amplitude * np.sin(2 * np.pi * 11e9 * time), 0.0)
+    differential = np.where(time >= 1e-9, 0.1 * np.sin(2 * np.pi * 6.5e9 * time), 0.0)
+    rows = ["time v(drive) v(xdut.dp) v(xdut.dn) v(xdut.vss_die) i(vsupply)"]
+    rows += [f"{t:.9e} 0 {1.19 + c + d / 2:.9e} {1.19 + c - d / 2:.9e} {c / 3:.9e} -15e-3"
+             for t, c, d in zip(time, common, differential)]
+    (folder / "kick.dat").write_text("\n".join(rows) + "\n")
+    (folder / "op.dat").write_text("index isupply typical_current\n0 15e-3 14.7e-3\n")
+
+
+def run_kick(folder):
+    return subprocess.run([sys.executable, "-m", "measure.kick", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("early, late, ratio", [(2e-3, 0.2e-3, 0.1), (2e-3, 20e-3, 10.0)])
+def test_kick_reads_the_common_mode_ring_down(tmp_path, early, late, ratio):
+    write_kick_run(tmp_path, early, late)
+    result = run_kick(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert float(figures["cm_early_mv"]) == pytest.approx(2e3 * early, rel=1e-3)
+    assert float(figures["cm_late_mv"]) == pytest.approx(2e3 * late, rel=1e-3)
+    assert float(figures["cm_ringdown"]) == pytest.approx(ratio, rel=1e-3)
+    assert "ringing at 11.0 GHz" in result.stdout
+
+
+@pytest.mark.parametrize("early, end", [(2e-6, 30e-9), (2e-3, 20e-9)])
+def test_kick_refuses_an_unexcited_loop_or_a_short_run(tmp_path, early, end):
+    write_kick_run(tmp_path, early, early / 10, end=end)
+    result = run_kick(tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
 
 
 # trim post
