@@ -2,18 +2,19 @@
 
 CONFIG := signoff/unawideband.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := trim sparams noise psrr startup p1db cmstab
+BENCHES := trim sparams noise psrr startup p1db cmstab kick
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS := $(basename $(notdir $(wildcard layout/lna_*.tcl)))
+BLOCKS := lna_stage1 lna_driver lna_bias lna_trim
 
-.PHONY: all typical test check layout layout-pictures merged model signoff study crossings decomposition mismatch spread spread-plot compression dice dice-plot plots trim-table clean
+.PHONY: all typical test check wired layout layout-pictures merged model signoff study crossings decomposition mismatch spread spread-plot compression dice dice-plot plots trim-table clean
 
 all: typical
 
 # every bench at the typical corner, then the results table
-typical:
+typical: wired
 	@for bench in $(BENCHES); do \
 		echo "running $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
@@ -21,19 +22,19 @@ typical:
 	@$(PYTHON) -m measure.table build/signoff
 
 # design studies, outside CI
-study:
+study: wired
 	$(PYTHON) benches/study/run.py
 
 # recorded runs outside CI: crossings, gain terms, mismatch at tt, gain spread
-crossings decomposition mismatch spread:
+crossings decomposition mismatch spread: wired
 	$(PYTHON) benches/study/records.py $@
 
 # recorded runs of the behavioural model outside CI: compression and intercept at tt, 200 dice
-compression dice: model
+compression dice: model wired
 	$(PYTHON) benches/study/model_records.py $@
 
 # target table of the trim procedure, committed with its generator
-trim-table:
+trim-table: wired
 	$(PYTHON) trim/table.py
 
 # datasheet curves, committed with their generator
@@ -47,6 +48,12 @@ spread-plot:
 # histogram of the dice, from the CSV of make dice
 dice-plot:
 	$(PYTHON) doc/dice_plot.py
+
+# schematics of the blocks with their estimated wire loads, which every deck includes
+wired: $(BLOCKS:%=build/wired/%.sp)
+
+build/wired/%.sp: circuits/%.sp circuits/lna_wires.sp benches/wired.py
+	$(PYTHON) benches/wired.py $* $@
 
 # drawn blocks, from their Magic scripts
 layout: $(LAYOUTS:%=build/gds/%.gds)
@@ -81,7 +88,7 @@ build/model/unawideband.osdi: model/unawideband.va
 	openvaf $< -o $@
 
 # what CI runs
-test: check layout merged model signoff
+test: check wired layout merged model signoff
 
 check:
 	$(PYTHON) -m pytest -v tests

@@ -1,9 +1,9 @@
 * typical replica current at code 8
 .include corner.inc
-.include $ROOT/circuits/lna_stage1.sp
-.include $ROOT/circuits/lna_driver.sp
-.include $ROOT/circuits/lna_bias.sp
-.include $ROOT/circuits/lna_trim.sp
+.include $ROOT/build/wired/lna_stage1.sp
+.include $ROOT/build/wired/lna_driver.sp
+.include $ROOT/build/wired/lna_bias.sp
+.include $ROOT/build/wired/lna_trim.sp
 .include $ROOT/circuits/lna.sp
 .include $ROOT/circuits/lna_coils.sp
 .include $ROOT/circuits/lna_package.sp
