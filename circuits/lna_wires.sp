@@ -55,7 +55,7 @@ cvcas3 vcas vb3 2f
 
 .subckt lna_driver_wires yp yn gp gn mp mn dp dn vb4 vcas vss
 
-* gates, the bottom plates of C4
+* Ms gates, with the bottom plates of C4
 cgp gp vss 29f
 cgn gn vss 29f
 cgpy gp yp 2f

@@ -5,7 +5,7 @@ unawideband is a differential low-noise amplifier hard macro for the receive pat
 
 The first stage is a cascode whose input device sees the source through an n:1 transformer (transformer-feedback matching), with a small PMOS that senses the input node. A cascoded differential common-source pair drives a 1:1 output balun, which the device capacitance alone tunes. A constant-gm bias with a VSG/R temperature term sets every current, and a 4-bit current DAC on the TRIM pins scales it, so that one code picked at the production tester brings each die's gain to the typical die's.
 
-lna_stage1, lna_driver and lna_bias are drawn, DRC clean and LVS matched, and every figure below comes from their extracted netlists. lna_trim is still simulated as a schematic. The coils and bond wires are lumped models outside the drawn core.
+lna_stage1, lna_driver and lna_bias are drawn, DRC clean and LVS matched, and every figure below comes from their extracted netlists, except the table on schematic transistors, which says so. lna_trim is still simulated as a schematic, with wire loads estimated from its floorplan. The coils and bond wires are lumped models outside the drawn core.
 
 Block diagram
 -------------
@@ -117,7 +117,7 @@ The figures hold at the corners of the specification (tt at 1.2 V and 27 C; slow
 Electrical characteristics
 --------------------------
 
-Least, typical and greatest over the corners and the crossings, on the extracted blocks after trim. The corner figures are from ``signoff run signoff/unawideband.toml`` at commit 02576d6, which the CI run on a fresh clone of commit ecf36a1 repeated to the last digit, and the crossing figures from ``make crossings`` at commit 4e4fa3f, whose circuits and benches are those of 02576d6, both with each bench at the code that the procedure picked in its own session. The table is written by ``python3 doc/results.py`` from the run's values.csv and the record's crossings.csv. Typical is tt (its worst value where a row has several runs there), and rows that the specification holds at typical alone have one value. A limit marked project is the project's own row, and one marked stretch gates nothing.
+Least, typical and greatest over the corners and the crossings, on the extracted blocks after trim. The corner figures are from ``signoff run signoff/unawideband.toml`` at commit bf3b87b, and the crossing figures from ``make crossings`` at the same commit, both with each bench at the code that the procedure picked in its own session. The table is written by ``python3 doc/results.py`` from the run's values.csv and the record's crossings.csv. Typical is tt (its worst value where a row has several runs there), and rows that the specification holds at typical alone have one value. A limit marked project is the project's own row, and one marked stretch gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -159,9 +159,9 @@ Least, typical and greatest over the corners and the crossings, on the extracted
      - at most 0.8
      - tt
    * - Supply rejection, least from 3.1 to 8 GHz, dB
-     - 31.55
-     - 33.08
-     - 35.28
+     - 31.54
+     - 33.05
+     - 35.25
      - at least 30
      - 5 corners, 10 mismatch samples each
    * - Power after start-up, mW
@@ -183,18 +183,18 @@ Least, typical and greatest over the corners and the crossings, on the extracted
      - at least 0
      - 5 corners and 5 crossing runs
    * - Start-up after a 1 us or 100 us supply ramp, us
-     - 0.08
+     - 0.21
      - 0.70
      - 5.96
      - at most 10
      - 5 corners and 5 crossing runs
    * - Restart from a held-off core, us
-     - 0.60
+     - 0.59
      - 1.27
      - 1.27
      - project, at most 10
      - 5 corners
-   * - Input 1 dB compression at 6.5 GHz, dBm
+   * - Input 1 dB compression at 6.5 GHz, extracted blocks, dBm
      - 
      - -17.72
      - 
@@ -209,8 +209,14 @@ Least, typical and greatest over the corners and the crossings, on the extracted
    * - Ripple after both kicks, three source common modes, mV
      - 0.000
      - 0.000
-     - 0.001
+     - 0.000
      - project, at most 1
+     - 5 corners
+   * - Ring-down of the drain common mode after a differential kick, two source common modes
+     - 0.0001
+     - 0.0025
+     - 0.0039
+     - project, at most 0.1
      - 5 corners
    * - Headroom of the signal devices, mV
      - 57.3
@@ -261,7 +267,34 @@ Least, typical and greatest over the corners and the crossings, on the extracted
      - project, at most 5
      - 5 corners
 
-Every row of the specification holds at every corner. The project's bias headroom row misses on the VCAS source xmsrc2 at slow_cold, slow_hot and ss_bcs_hot and stands in signoff/pending with the three attempts recorded on the lna_bias page (Headroom of the VCAS source). M1 and the signal devices keep their headroom at every corner. The rows on headroom, ripple, restart, trim and the model's own figures are the project's, and the model gain error row is the specification's.
+Every row of the specification holds at every corner. The project's bias headroom row misses on the VCAS source xmsrc2 at slow_cold, slow_hot and ss_bcs_hot and stands in signoff/pending with the three attempts recorded on the lna_bias page (Headroom of the VCAS source). M1 and the signal devices keep their headroom at every corner. The rows on headroom, ripple, ring-down, restart, trim and the model's own figures are the project's, and the model gain error row is the specification's.
+
+On schematic transistors
+------------------------
+
+The specification words its compression stretch row on schematic transistors at typical, so signoff/schematic.toml runs the whole amplifier at tt with every block from its schematic and the estimated wire loads of circuits/lna_wires.sp. The figures below are from ``signoff run signoff/schematic.toml`` at commit bf3b87b, written by ``python3 doc/results.py --schematic``. The compression figure of the table above is the same bench on the extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Typical
+     - Greatest
+     - Limit
+     - Over
+   * - Ring-down of the drain common mode after a differential kick
+     - 
+     - 0.0021
+     - 
+     - project, at most 0.1
+     - tt
+   * - Input 1 dB compression at 6.5 GHz, schematic transistors, dBm
+     - 
+     - -17.95
+     - 
+     - stretch, at least -20
+     - tt
 
 Gain spread and trim
 --------------------
@@ -345,9 +378,10 @@ Open items
 signoff/pending lists what is not met, and CI prints it:
 
 - The bias headroom row (figures in the table above).
-- lna_trim is simulated as a schematic and is not drawn yet.
+- lna_trim is simulated as a schematic with estimated wire loads and is not drawn yet.
+- lna_core, the four blocks drawn as one with its LEF, and the comparator and logic of the on-chip trim search belong to later releases.
 
 Measurement conventions
 -----------------------
 
-S-parameters come from a three-port ``.sp`` run and are converted to mixed mode with scikit-rf. The noise figure is the total output noise over 4 k T0 (100 ohm) ``|Hdd|^2``, with both source resistors noisy at 290 K and the load noiseless. Supply rejection is the gain from the differential voltage at the board side of the RFIN bond wires over the gain from a ripple on the die's VDD node, each measured to RFOUT. The ripple is a current injected on that node and referred to the voltage that it makes there. Headroom is VDS - VDSAT read from copies of each device that follow its nets, because the extracted netlists hide the devices' own operating points. The start-up and restart benches print their settle time only when the settled supply current is above half the typical current, within 10% of the operating point's, and the start-up device draws under 1 uA. Each figure is printed as ``name = value``, and a post script that cannot read its result files exits non-zero without printing a figure.
+S-parameters come from a three-port ``.sp`` run and are converted to mixed mode with scikit-rf. The noise figure is the total output noise over 4 k T0 (100 ohm) ``|Hdd|^2``, with both source resistors noisy at 290 K and the load noiseless. Supply rejection is the gain from the differential voltage at the board side of the RFIN bond wires over the gain from a ripple on the die's VDD node, each measured to RFOUT. The ripple is a current injected on that node and referred to the voltage that it makes there. Headroom is VDS - VDSAT read from copies of each device that follow its nets, because the extracted netlists hide the devices' own operating points. The start-up and restart benches print their settle time only when the settled supply current is above half the typical current, within 10% of the operating point's, and the start-up device draws under 1 uA. The ring-down is the peak-to-peak common mode of the driver drains 25 to 30 ns after a 10 mV, 40 ps differential kick from the source, over the same 1.5 to 4 ns after it, with no tone and TRIM tied to the board rails. A tied TRIM pin puts its pad on board ground through its bond wire, which makes the common-mode loop through the VSS bond wire and the driver pair its least damped, so the other benches' 1 kohm TRIM drive would hide it. The compression point is read from 6.5 GHz tones at -40 dBm and from -22 to -13 dBm of available power in 1 dB steps, each measured over the last 20 periods of a 60 ns run and refused if its amplitude still moves 0.01 dB in the last 5 ns. Each figure is printed as ``name = value``, and a post script that cannot read its result files exits non-zero without printing a figure.

@@ -102,7 +102,7 @@ The trim removes the rppd term and half of the MOS term, and the MIM term is gon
 Crossings
 ~~~~~~~~~
 
-The shortest bench of each block (sparams for lna_stage1 and lna_driver, noise for the noise figure, startup for lna_bias) at the crossings of benches/study/crossings.toml, at the picked code. The settle time is that of the 1 us ramp.
+The shortest bench of each block (sparams for lna_stage1 and lna_driver, noise for the noise figure, startup for lna_bias) at the crossings of benches/study/crossings.toml, at the picked code. The settle time is that of the 1 us ramp. This table was run again with ``make crossings`` at commit bf3b87b, where lna_trim carries its estimated wire loads. Only the settle times moved, the most at ff_wcs_cold, from 0.08 to 0.23 us.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +124,7 @@ The shortest bench of each block (sparams for lna_stage1 and lna_driver, noise f
      - 3.02
      - 61.6
      - 0.069
-     - 0.63
+     - 0.62
    * - ss_bcs_hot
      - 4
      - 12.71
@@ -133,7 +133,7 @@ The shortest bench of each block (sparams for lna_stage1 and lna_driver, noise f
      - 3.95
      - 69.2
      - 0.081
-     - 1.07
+     - 1.06
    * - ff_wcs_cold
      - 13
      - 13.64
@@ -142,7 +142,7 @@ The shortest bench of each block (sparams for lna_stage1 and lna_driver, noise f
      - 2.90
      - 90.4
      - 0.070
-     - 0.08
+     - 0.23
    * - ff_wcs_hot
      - 13
      - 14.15
@@ -275,6 +275,9 @@ Model gain below the transistors
 
 Skin loss in the model
    The model holds every winding's loss at its 6.5 GHz value, so it reads 1.0 dB low at 3.1 GHz (the band table of the model page). With the lumped coils' resistance and inductance at 3.1 GHz put into its card by hand, its S21 at 3.1 GHz came within 0.09 dB of the transistors'. A skin-effect section for every winding and bond wire, its DC resistance and one section of a resistor across an inductor fitted to the coils' impedance at 3.1, 6.5 and 9.9 GHz, was therefore tried on the working tree after commit 4d3dc83. The compiled model did not hold still. With every section made negligible (1 Mohm across 1e-18 H) its S21 at 6.5 GHz fell from 17.90 to 17.70 dB against the model without sections, and that shift came and went with the number of windings that carried a section. Written with one node that holds the section's current in place of the inductance's node pair, the model moved further. The cause was not found, so the sections were withdrawn, and the model's records carry the band-edge offset that the model page gives.
+
+Common-mode oscillation of the schematic amplifier at 11 GHz
+   With every block from its schematic, TRIM tied to the board rails and a 10 mV, 40 ps differential kick, the common mode of the driver drains grew from 5.16 mV to 705 mV peak to peak at 11.2 GHz within 25 ns at tt, with 0.27 V on the die VSS (``signoff run signoff/schematic.toml`` at commit 37d1c0c). The tied pads put 140 fF from the die VSS to board ground through their bond wires, and the 1 kohm TRIM drive of the other benches keeps them off, so with that drive the same schematic rang down to 0.0014. The extracted amplifier rang down at every corner because its wiring damps the loop through the VSS bond wire and the driver pair, chiefly the wiring from each Ms gate to VSS (the lna_driver page's wiring table, of which a lone 30 um MIM extracts 10 fF from its bottom plate). On the bare schematic at tt, 6, 12 and 18 fF on each gate alone gave a ring-down of 26.6, 0.135 and 0.0013 (``signoff sim`` of copies at commit 37d1c0c). The schematics carried no wiring at all. Every deck now takes each schematic block with the estimated loads of circuits/lna_wires.sp, the drawn blocks' own extraction and a floorplan estimate for lna_trim, and the schematic rings down well inside the limit. The ringdown rows hold that on the schematic at tt and on the extracted amplifier at every corner, and the datasheet gives their figures. The nets between the blocks still carry no load until lna_core is drawn.
 
 Simulator traps
 ---------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed by reading and hand calculation before the circuits were designed, and a second reading of the plan followed. Release 0.1 was then run again by a review of its own, and the revised architecture was read once more. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The figures in the last column of the first two tables are from release 0.1 (``signoff sim`` of every bench at the four corners and ``make study``, both at commit 564f771). The last two tables point to the rows and records that hold the current figures.
+The plan of the amplifier was reviewed by reading and hand calculation before the circuits were designed, and a second reading of the plan followed. Release 0.1 was then run again by a review of its own, and the revised architecture was read once more. Each finding below gives its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The figures in the last column of the first two tables are from release 0.1 (``signoff sim`` of every bench at the four corners and ``make study``, both at commit 564f771). The later tables point to the rows and records that hold the current figures.
 
 First review
 ------------
@@ -203,3 +203,21 @@ Review of the revised architecture
      - medium
      - A project row, psrr_fifth, with the same 10 samples at the fifth corner.
      - The psrr_fifth row.
+
+Finding on the schematic amplifier
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SA-1
+     - Schematic amplifier at tt, TRIM tied to the rails: a 10 mV kick grew to 0.7 V of drain common mode at 11.2 GHz.
+     - low
+     - Schematics are simulated with estimated wire loads (circuits/lna_wires.sp).
+     - The ringdown rows of both configurations.

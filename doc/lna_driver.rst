@@ -146,6 +146,8 @@ The wiring that the extraction adds to the RF nets is given below (``python3 lay
      - 55 fF
      - 35 fF to vss
 
+The wiring from each gate to vss damps the common-mode loop through the VSS bond wire and the pair, which oscillates on the schematic without it (design notes, Common-mode oscillation of the schematic amplifier at 11 GHz). circuits/lna_wires.sp carries it, with the rest of this wiring, into every simulation of the schematic.
+
 Studies
 -------
 

@@ -93,7 +93,7 @@ At code 8, 25 units reach itrim. The DAC output, IREP, M1's current and the supp
 Layout
 ------
 
-lna_trim is simulated as a schematic and is not drawn yet. Every bench takes it from circuits/lna_trim.sp, also where the other three blocks are extracted, and its layout stands in signoff/pending.
+lna_trim is simulated as a schematic and is not drawn yet. Every bench takes it from circuits/lna_trim.sp with the wire loads that circuits/lna_wires.sp estimates from its planned floorplan (the 32 units in one common-centroid array with the switches beside it, about 0.1 fF a micrometre of wire), also where the other three blocks are extracted, and its layout stands in signoff/pending.
 
 Studies
 -------

@@ -210,7 +210,7 @@ Compression and intercept
      - 8.47, 8.46, 8.45
      - -5.90
 
-The transistors' input P1dB at 6.5 GHz at tt is -17.72 dBm (``signoff sim ... p1db --corner tt``, the datasheet's table), 0.27 dB above the model's. The p1db bench runs at 6.5 GHz alone, so the band edges have no transistor figure to compare with. At 3.1 GHz the model's small-signal gain is 1.0 dB below the transistors' (the band table above), so its figures there carry that offset. The model compresses only through the tanh terms of M1 and Ms.
+The transistors' input P1dB at 6.5 GHz at tt, on the extracted blocks, is -17.72 dBm (``signoff sim ... p1db --corner tt``, the datasheet's table), 0.27 dB above the model's. The p1db bench runs at 6.5 GHz alone, so the band edges have no transistor figure to compare with. At 3.1 GHz the model's small-signal gain is 1.0 dB below the transistors' (the band table above), so its figures there carry that offset. The model compresses only through the tanh terms of M1 and Ms.
 
 Gain of 200 dice
 ~~~~~~~~~~~~~~~~

@@ -1,4 +1,7 @@
-"""Electrical characteristics of the datasheet, from a signoff run and the crossings record."""
+"""Electrical characteristics of the datasheet, from the signoff runs and the crossings record.
+
+With --schematic it gives the table of the amplifier on schematic transistors instead.
+"""
 
 import csv
 import os
@@ -21,9 +24,11 @@ ROWS = [
     ("b1f", "b1f_min", "B1f, least from 1 to 20 GHz", "{:.3f}"),
     ("startup", "settle_us", "Start-up after a 1 us or 100 us supply ramp", "{:.2f}"),
     ("restart", None, "Restart from a held-off core", "{:.2f}"),
-    ("ip1db", None, "Input 1 dB compression at 6.5 GHz", "{:.2f}"),
+    ("ip1db", None, "Input 1 dB compression at 6.5 GHz, extracted blocks", "{:.2f}"),
     ("ripple", None, "Ripple after a supply kick", "{:.3f}"),
     ("ripple_cm", None, "Ripple after both kicks, three source common modes", "{:.3f}"),
+    ("ringdown", None, "Ring-down of the drain common mode after a differential kick, two source common modes",
+     "{:.4f}"),
     ("headroom", "headroom_mv", "Headroom of the signal devices", "{:.1f}"),
     ("bias_headroom", None, "Headroom of the bias and DAC devices", "{:.1f}"),
     ("trim_code", "trim_code", "Trim code picked", "{:.0f}"),
@@ -34,11 +39,21 @@ ROWS = [
     ("model_nf", None, "Model noise figure at 6.5 GHz", "{:.2f}"),
 ]
 
+SCHEMATIC_ROWS = [
+    ("ringdown", None, "Ring-down of the drain common mode after a differential kick", "{:.4f}"),
+    ("ip1db", None, "Input 1 dB compression at 6.5 GHz, schematic transistors", "{:.2f}"),
+]
 
-def configuration():
-    """Corners and rows of the sign-off configuration."""
+CONFIGURATIONS = {
+    "unawideband": ("signoff/unawideband.limits.toml", "signoff/unawideband.toml"),
+    "schematic": ("signoff/schematic.toml",),
+}
+
+
+def configuration(paths=CONFIGURATIONS["unawideband"]):
+    """Corners and rows of a sign-off configuration."""
     corners, rows = [], {}
-    for path in ("signoff/unawideband.limits.toml", "signoff/unawideband.toml"):
+    for path in paths:
         with open(os.path.join(ROOT, path), "rb") as handle:
             data = tomllib.load(handle)
         corners += [corner["name"] for corner in data.get("corner", [])]
@@ -55,8 +70,8 @@ def bound_text(row):
     text = ", ".join(bounds)
     if row.get("stretch"):
         return f"stretch, {text}"
-    if row["name"] in ("headroom", "bias_headroom", "ripple", "ripple_cm", "restart", "trim_code",
-                       "trim_table") or row["name"].startswith("model_") and row["name"] != "model_gain_error":
+    if row["name"] in ("headroom", "bias_headroom", "ripple", "ripple_cm", "ringdown", "restart",
+                       "trim_code", "trim_table") or row["name"].startswith("model_") and row["name"] != "model_gain_error":
         return f"project, {text}"
     return text
 
@@ -96,20 +111,26 @@ def worst(row, numbers):
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "signoff", "unawideband")
+    arguments = sys.argv[1:]
+    name = "unawideband"
+    if arguments[:1] == ["--schematic"]:
+        name = "schematic"
+        arguments = arguments[1:]
+    folder = arguments[0] if arguments else os.path.join(ROOT, "build", "signoff", name)
     values = read_values(folder)
-    crossings = read_crossings()
-    corners, rows = configuration()
+    crossings = read_crossings() if name == "unawideband" else {}
+    corners, rows = configuration(CONFIGURATIONS[name])
+    table = ROWS if name == "unawideband" else SCHEMATIC_ROWS
     print(".. list-table::")
     print("   :header-rows: 1")
     print()
     for cell in ("Figure", "Least", "Typical", "Greatest", "Limit", "Over"):
         print(f"   {'* -' if cell == 'Figure' else '  -'} {cell}")
-    for name, column, label, style in ROWS:
-        if name not in values:
-            sys.exit(f"row {name} has no values in {folder}")
-        row = rows[name]
-        by_corner = values[name]
+    for row_name, column, label, style in table:
+        if row_name not in values:
+            sys.exit(f"row {row_name} has no values in {folder}")
+        row = rows[row_name]
+        by_corner = values[row_name]
         numbers = [number for corner in corners for number in by_corner.get(corner, [])]
         over = "tt" if set(by_corner) == {"tt"} else f"{len(by_corner)} corners"
         if row.get("samples"):

@@ -4,7 +4,28 @@ unawideband is a differential low-noise amplifier hard macro for the receive pat
 
 The first stage is a cascode whose input device sees the source through an n:1 transformer (transformer-feedback matching), with a small PMOS that senses the input node. A cascoded differential common-source pair drives a 1:1 output balun, which is tuned by device capacitance alone. A constant-gm bias with a VSG/R temperature term sets every current, and a 4-bit current DAC on the TRIM pins scales it. A production tester reads the trimmed master current on IREP at every code and picks the code with trim/procedure.py.
 
-In this release lna_stage1, lna_driver and lna_bias are drawn in Magic, DRC clean and LVS matched, and every bench simulates them from their extracted netlists. lna_trim is still a schematic, and the coils and bond wires are lumped models outside the drawn core.
+```
+ RFIN_P/N --pads, 1 nH-- DC block -- A --[lna_stage1: M1/M2 cascode, M3, RL]-- Y --[lna_driver: C4, Ms + cascode]--+
+                         Lp:Ls 1.75:1 transformer (lna_coils)         Lk load coils (lna_coils)                         |
+ RFOUT/RFGND <-------------------------------------------- 1:1 balun, centre tap on VDD (lna_coils) <-----------------+
+ TRIM[3:0] -- lna_trim (4-bit DAC) -- lna_bias (constant-gm core, start-up) -- VB1 VCAS VB3 VB4, IREP
+```
+
+In this release lna_stage1, lna_driver and lna_bias are drawn in Magic, DRC clean and LVS matched, and every bench of the amplifier's configuration simulates them from their extracted netlists. lna_trim is still a schematic, simulated with wire loads estimated from its floorplan, and the coils and bond wires are lumped models outside the drawn core. signoff/schematic.toml runs the whole amplifier on schematic transistors, each block with the estimated wire loads of circuits/lna_wires.sp, for the rows that the specification words on the schematic.
+
+## Headline results
+
+Worst value over the five sign-off corners after trim, from `signoff run` of signoff/unawideband.toml (extracted blocks) and signoff/schematic.toml (schematic transistors) at commit bf3b87b. The datasheet has every figure with its least, typical and greatest value.
+
+| Figure | Value | Limit | Netlist, corners |
+|---|---|---|---|
+| S21, least from 3.1 to 8 GHz | 12.62 dB | at least 10 dB | extracted, 5 corners |
+| Sdd11, greatest from 3.1 to 8 GHz | -10.67 dB | at most -7 dB | extracted, 5 corners |
+| Noise figure, greatest from 3.1 to 8 GHz | 3.95 dB | at most 5 dB | extracted, 5 corners |
+| Noise figure spread across the band | 0.69 dB | at most 0.8 dB | extracted, tt |
+| Supply rejection, least | 31.54 dB | at least 30 dB | extracted, 5 corners, 10 mismatch samples each |
+| Power after start-up | 18.21 mW | at most 24 mW | extracted, tt |
+| Input 1 dB compression at 6.5 GHz | -17.95 dBm | stretch, at least -20 dBm | schematic, tt |
 
 The datasheet (doc/datasheet.rst) is the user guide: block diagram, pins and levels, operating conditions, the electrical characteristics over the corners and crossings, the gain spread before and after trim, the production trim procedure and the measurement conventions. Each block has a page in doc/ (lna_stage1.rst, lna_driver.rst, lna_bias.rst, lna_trim.rst and lna_coils.rst) with its pins, devices, operating point, layout and studies. doc/model.rst describes the Verilog-A model, doc/design_notes.rst holds the records that span the blocks and the design history, and doc/design_review.rst the review findings and the tests that cover them.
 
@@ -12,11 +33,12 @@ M3, the PMOS that senses the input node, costs noise rather than saving it at th
 
 What is not met stands in signoff/pending, one row each with its best figure, and CI prints that list.
 
-## Results
+## Where the results are
 
 | Result | Where |
 |---|---|
 | Electrical characteristics, least, typical and greatest over the corners and crossings after trim | doc/datasheet.rst, Electrical characteristics |
+| The amplifier on schematic transistors | doc/datasheet.rst, On schematic transistors |
 | Gain at 6.5 GHz before and after trim, over corners, crossings and mismatch | doc/datasheet.rst, Gain spread and trim |
 | S21, Sdd11 and noise figure against frequency at every corner | doc/datasheet.rst, Curves |
 | Behavioural model against the transistors, and its records | doc/model.rst |
@@ -42,7 +64,8 @@ You need the tools of this machine and the Python packages of requirements.txt, 
 | Command | What it does |
 |---|---|
 | `make` | runs every bench at the typical corner and prints the results table |
-| `make test` | what CI runs: the pytest suite, the layouts, the merged extracted netlists, the model, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make test` | what CI runs: the pytest suite, the wired schematics, the layouts, the merged extracted netlists, the model, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make wired` | writes each block's schematic with its estimated wire loads into build/wired/, which every deck includes |
 | `make layout` | draws lna_stage1, lna_driver and lna_bias with Magic into build/gds/ |
 | `make merged` | extracts the drawn blocks and merges their parallel fingers for simulation (build/extracted/) |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/unawideband.osdi |
@@ -61,9 +84,9 @@ To run one bench at one corner while you work, use `signoff sim signoff/unawideb
 
 | Folder | Content |
 |---|---|
-| circuits/ | the hand-written SPICE subcircuits, one block a file |
+| circuits/ | the hand-written SPICE subcircuits, one block a file, and the estimated wire loads of each block in lna_wires.sp |
 | layout/ | the Magic scripts of the drawn blocks, the GDS post-processing, the finger merge and the layout pictures |
-| benches/ | the ngspice decks that signoff runs, benches/benches.toml, and benches/study/ for the design studies and records |
+| benches/ | the ngspice decks that signoff runs, benches/benches.toml and benches/cells.toml, the generator of the wired schematics, and benches/study/ for the design studies and records |
 | measure/ | the measurement package that each bench runs as its post script |
 | model/ | the Verilog-A model, its parameter extraction and the model bench, whose decks are in benches/model/ |
 | trim/ | the production trim procedure, its target table and the table's generator |
