@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from measure.results import MeasurementError, main_guard, read_table, report
-from measure.window import operating_point
+from measure.window import check_running, operating_point
 
 EARLY = (1.5e-9, 4e-9)
 LATE = (25e-9, 30e-9)
@@ -45,11 +45,7 @@ def ringdown(time, drain_p, drain_n):
 
 
 def measure(folder):
-    operating_current, typical_current = operating_point(folder)
-    if operating_current < 0.5 * typical_current:
-        raise MeasurementError(
-            f"operating point draws {operating_current * 1e3:.3f} mA, under half the typical "
-            f"{typical_current * 1e3:.3f} mA: the core is not running")
+    check_running(*operating_point(folder))
     time, vectors = read_table(
         os.path.join(folder, "kick.dat"), ["v(xdut.dp)", "v(xdut.dn)", "v(xdut.vss_die)"])
     ratio, early, late = ringdown(time, vectors["v(xdut.dp)"], vectors["v(xdut.dn)"])

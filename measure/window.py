@@ -32,12 +32,17 @@ def operating_point(folder):
     return float(operating["isupply"][0]), float(operating["typical_current"][0])
 
 
-def window_ripple(folder, operating_current, typical_current):
-    """Ripple of the stability window, refused unless it starts from a running core."""
+def check_running(operating_current, typical_current):
+    """Refuse an operating point whose core is not running."""
     if operating_current < 0.5 * typical_current:
         raise MeasurementError(
             f"operating point draws {operating_current * 1e3:.3f} mA, under half the typical "
             f"{typical_current * 1e3:.3f} mA: the core is not running")
+
+
+def window_ripple(folder, operating_current, typical_current):
+    """Ripple of the stability window, refused unless it starts from a running core."""
+    check_running(operating_current, typical_current)
     time, traces, current = window_traces(os.path.join(folder, "window.dat"))
     window_mean = float(np.mean(current))
     if window_mean < 0.5 * typical_current:

@@ -287,6 +287,14 @@ def test_kick_refuses_an_unexcited_loop_or_a_short_run(tmp_path, early, end):
     assert " = " not in result.stdout
 
 
+def test_kick_refuses_a_core_that_is_off(tmp_path):
+    write_kick_run(tmp_path, 2e-3, 0.2e-3)
+    (tmp_path / "op.dat").write_text("index isupply typical_current\n0 1e-3 14.7e-3\n")
+    result = run_kick(tmp_path)
+    assert result.returncode != 0
+    assert "not running" in result.stderr
+
+
 # trim post
 
 def write_trim_run(folder, raw):
