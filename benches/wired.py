@@ -56,7 +56,8 @@ def nets(ports, body):
 
 
 def wired(block_text, wires_text, name):
-    """The block's file with its wire loads instanced before its .ends and defined after it."""
+    """The block's file with its wire loads instanced before its .ends and defined after it,
+    and the number of loads."""
     ports, body = subcircuit(block_text, name)
     wire_ports, wire_body = subcircuit(wires_text, f"{name}_wires")
     unknown = sorted(set(wire_ports) - nets(ports, body))
@@ -71,7 +72,8 @@ def wired(block_text, wires_text, name):
     definition = "\n".join([f".subckt {name}_wires {' '.join(wire_ports)}", *wire_body, f".ends {name}_wires"])
     header = (f"* {name} with its estimated wire loads\n"
               f"* Written by benches/wired.py from circuits/{name}.sp and circuits/lna_wires.sp.\n\n")
-    return header + ends.sub(lambda match: instance + match.group(0), block_text) + "\n" + definition + "\n"
+    text = header + ends.sub(lambda match: instance + match.group(0), block_text) + "\n" + definition + "\n"
+    return text, len(wire_body)
 
 
 def main(argv):
@@ -83,13 +85,13 @@ def main(argv):
             block_text = handle.read()
         with open(WIRES) as handle:
             wires_text = handle.read()
-        text = wired(block_text, wires_text, name)
+        text, loads = wired(block_text, wires_text, name)
     except (OSError, WiringError) as error:
         sys.exit(f"wired.py: {error}")
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     with open(output, "w") as handle:
         handle.write(text)
-    print(f"wrote {output} with {len(subcircuit(wires_text, f'{name}_wires')[1])} wire loads", flush=True)
+    print(f"wrote {output} with {loads} wire loads", flush=True)
 
 
 if __name__ == "__main__":

@@ -31,11 +31,10 @@ def ring_frequency(time, trace, window):
     return float(frequencies[1 + np.argmax(spectrum[1:])])
 
 
-def ringdown(time, drain_p, drain_n):
+def ringdown(time, common):
     """Late over early peak-to-peak drain common mode, with both swings in volts."""
     if time[-1] < LATE[1] - 1e-12:
         raise MeasurementError(f"the run ends at {time[-1] * 1e9:.2f} ns, before the late window")
-    common = 0.5 * (drain_p + drain_n)
     early = peak_to_peak(time, common, EARLY)
     late = peak_to_peak(time, common, LATE)
     if early < LEAST_EARLY_SWING:
@@ -48,8 +47,8 @@ def measure(folder):
     check_running(*operating_point(folder))
     time, vectors = read_table(
         os.path.join(folder, "kick.dat"), ["v(xdut.dp)", "v(xdut.dn)", "v(xdut.vss_die)"])
-    ratio, early, late = ringdown(time, vectors["v(xdut.dp)"], vectors["v(xdut.dn)"])
     common = 0.5 * (vectors["v(xdut.dp)"] + vectors["v(xdut.dn)"])
+    ratio, early, late = ringdown(time, common)
     print(f"drain common mode {early * 1e3:.4f} mV peak to peak from 1.5 to 4 ns, ringing at "
           f"{ring_frequency(time, common, EARLY) / 1e9:.1f} GHz, and {late * 1e3:.4f} mV from 25 to 30 ns",
           flush=True)

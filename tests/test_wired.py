@@ -30,7 +30,8 @@ cout out
 
 
 def test_loads_go_inside_the_block():
-    text = wired(BLOCK, WIRES, "blk")
+    text, loads = wired(BLOCK, WIRES, "blk")
+    assert loads == 2
     ports, body = subcircuit(text, "blk")
     assert ports == ["in", "out", "vdd", "vss"]
     assert body[-1] == "xwires in out vss blk_wires"
